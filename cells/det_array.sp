@@ -1,0 +1,40 @@
+*======================================================================
+* det_array.sp    main detector and its two replicas
+*======================================================================
+
+*----------------------------------------------------------------------
+* One detector
+*----------------------------------------------------------------------
+.subckt det_cell rf vg vp out vdd vss
+
+* input coupling and gate bias
+XCc   rf   gate cap_cmim w=20u l=20u           $ 0.6 pF, passes about 2/3 of the tone against the gate load
+XRb   gate vg   vss rppd w=1u l=27u            $ 7 kohm, line pole above 30 MHz with Cc + Cg
+
+* rectifying device
+XMn   drain gate src vss sg13_lv_nmos w=40u l=1u ng=8 rfmode=1 $ W.L = 40 um2 for matching, about 25 uA near threshold
+XRs   src  vss  vss rppd w=2u l=77u            $ 10 kohm degeneration keeps the loops' coupling below 0.7
+XCs   src  vss  cap_cmim w=40u l=40u           $ 2.4 pF, at least 9 Cgs so the source holds still at 2.4 GHz
+
+* load
+XMp   load vp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 $ triode trim element, W.L = 24 um2, VSD under Vov/3
+XRl   load drain vss rppd w=2u l=70u           $ 9 kohm takes most of the drop, keeps the load near linear
+XCd   drain vss cap_cmim w=8u l=8u             $ 0.1 pF first RF roll-off at the drain
+
+* output low-pass
+XRf   drain out vss rppd w=1u l=38u            $ 10 kohm
+XCf   out  vss  cap_cmim w=18u l=18u           $ 0.5 pF, pole near 32 MHz
+.ends det_cell
+
+*----------------------------------------------------------------------
+* Array
+*----------------------------------------------------------------------
+.subckt det_array rf_main rf_full vg vp out out_zero out_full vdd vss
+Xmain rf_main vg vp out      vdd vss det_cell
+Xzero vss     vg vp out_zero vdd vss det_cell
+Xfull rf_full vg vp out_full vdd vss det_cell
+
+* line decoupling
+XCg   vg vss cap_cmim w=36u l=36u                 $ 2 pF, holds the tones' leak through Rb to about 1 mV on vg
+XCp   vp vss cap_cmim w=18u l=18u                 $ 0.5 pF against drain ripple through Cgd
+.ends det_array
