@@ -25,8 +25,8 @@ sweep: rtl
 #----------------------------------------------------------------------
 
 curve: rtl
-	$(SIGNOFF) sim signoff/moudet.toml curve --corner tt
-	$(PYTHON) -m moudet.make_curve build/signoff/moudet.sim.curve/spec/curve/tt/sweep_points.txt moudet/data/readback_tt.csv
+	$(SIGNOFF) sim benches/curve.toml curve --corner tt --samples 0
+	$(PYTHON) -m moudet.make_curve build/signoff/curve.sim.curve/spec/curve/tt/sweep_points.txt -o moudet/data/readback_tt.csv
 
 #----------------------------------------------------------------------
 # Whole check

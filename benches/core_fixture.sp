@@ -2,6 +2,8 @@
 * core_fixture.sp    supply, references, tone and controls of the core
 *======================================================================
 
+.include circuit/moudet_core.sp
+
 .param vref_zero=0.85 vref_full=0.65 t_hold=400n
 .param t_zero_step=1 t_full_step=1 step_mv=5
 
@@ -29,7 +31,6 @@ Ren    en_s bias_en 100
 Vhold  hold_s 0 pulse(0 {vdd} 10n 100p 100p {t_hold} 2)
 Rhold  hold_s hold 100
 
-* core and its output load
-Xcore  rf_in rf_ref vref_zero vref_full out lock bias_en hold vg vp nbias vdd 0 moudet_core
+* output load, and the test mux idle on the three nodes
 Cout   out 0 1p
 Xmux   out vg vp 0 0 0 mux_idle vdd 0 test_mux

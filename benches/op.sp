@@ -4,6 +4,8 @@ op: settled operating point of the core under the tone
 *======================================================================
 
 .include benches/core_fixture.sp
+Xcore rf_in rf_ref vref_zero vref_full out lock bias_en hold vg vp nbias
++ out_zero out_full out_zero out_full vdd 0 moudet_core
 Venv env 0 0
 
 

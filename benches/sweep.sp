@@ -4,23 +4,23 @@ sweep: main input after replica calibration
 *======================================================================
 
 .include benches/core_fixture.sp
+Xcore rf_in rf_ref vref_zero vref_full out lock bias_en hold vg vp nbias
++ out_zero out_full out_zero out_full vdd 0 moudet_core
 
 * main input: idle while the loops settle, then 0.2, 0.25, 0.3, 0.4 Vp
-Venv env 0 pwl(0 0 2.2u 0 2.201u 0.2 2.5u 0.2 2.501u 0.25 2.8u 0.25 2.801u 0.3 3.1u 0.3 3.101u 0.4 3.4u 0.4)
+Venv env 0 pwl(0 0 2.0u 0 2.001u 0.2 2.2u 0.2 2.201u 0.25 2.4u 0.25 2.401u 0.3 2.6u 0.3 2.601u 0.4 2.8u 0.4)
 
-.save v(out) v(xcore.out_zero) v(xcore.out_full)
+.save v(out)
 
 .control
-tran 20p 3.4u
+tran 20p 2.8u
 
 * each window is 240 tone periods at the end of a step
-meas tran out_a000 avg v(out) from=2.1u to=2.2u
-meas tran out_a200 avg v(out) from=2.4u to=2.5u
-meas tran out_a250 avg v(out) from=2.7u to=2.8u
-meas tran out_a300 avg v(out) from=3.0u to=3.1u
-meas tran out_a400 avg v(out) from=3.3u to=3.4u
-meas tran zero_replica avg v(xcore.out_zero) from=2.1u to=2.2u
-meas tran full_replica avg v(xcore.out_full) from=2.1u to=2.2u
+meas tran out_a000 avg v(out) from=1.9u to=2.0u
+meas tran out_a200 avg v(out) from=2.1u to=2.2u
+meas tran out_a250 avg v(out) from=2.3u to=2.4u
+meas tran out_a300 avg v(out) from=2.5u to=2.6u
+meas tran out_a400 avg v(out) from=2.7u to=2.8u
 
 echo "# amp_vp out_v" > sweep_points.txt
 echo "0.000 $&out_a000" >> sweep_points.txt

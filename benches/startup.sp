@@ -1,0 +1,18 @@
+startup: both anchors from the enable edge
+*======================================================================
+* startup.sp    anchor settling of the whole macro
+*======================================================================
+
+.include benches/top_fixture.sp
+.param sel0=0 sel1=0
+Venv env 0 0
+
+.save v(xtop.out_zero) v(xtop.out_full)
+
+.control
+tran 20p 3.0u
+wrdata startup.txt v(xtop.out_zero) v(xtop.out_full)
+echo "en_s 200.05e-9" > startup_times.txt
+echo "end_s 3.0e-6" >> startup_times.txt
+.endc
+.end

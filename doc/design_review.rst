@@ -1,0 +1,122 @@
+.. =====================================================================
+.. design_review.rst    review findings and what covers them
+.. =====================================================================
+
+Design review
+=============
+
+The plan was reviewed before design work against the specification alone.
+Each finding below was worked as a failing case, and the plan was changed
+before the first cell. The table gives each case, its severity, the fix and
+the testbench or run in this repository that covers it. Where the covering
+part is not built yet, the row says so, and the part stands on the pending
+list that CI prints.
+
+1 Findings of the first review
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A bare triode PMOS load compresses the current ratio between the
+       anchors, so the loops settle at 40 uA or more and the full-scale
+       NMOS enters triode at the RF crest.
+     - high
+     - An rppd Rl in series with each load PMOS takes most of the drop.
+     - ``op`` prints ``crest_margin_v`` (VDS less VDS,sat at the crest,
+       full-scale NMOS) and ``load_margin_v`` (Vov less 3 VSD, full-scale
+       PMOS) at every corner. The ``sweep`` rows at every corner.
+   * - DR-2
+     - The full-scale anchor's mismatch was budgeted at the zero anchor's
+       sensitivity and reached 11.5 mV at 3 sigma.
+     - high
+     - Rl keeps the incremental to chord ratio near 1. The main detector
+       and the full-scale replica are to be drawn as the mirrored pair.
+     - ``full_anchor_mismatch`` (20 samples, 3 sigma) on the schematic. The
+       extracted core is not drawn yet, so the layout half stays pending.
+   * - DR-3
+     - Line drivers with high output resistance put poles of the vg and vp
+       lines inside the loop band.
+     - high
+     - vg is driven by a PMOS source into an NMOS diode with 2 pF of line
+       decoupling, and vp into a 10 kohm rppd. Non-dominant lags are held by
+       the phase margin rows, not by the plan's conductance rule.
+     - ``loops`` rows at every corner.
+   * - DR-4
+     - A source bypass sized from 1/gm leaves 56% of the gate swing across
+       gate and source far above fT, and a working one puts a doublet into
+       the zero loop.
+     - high
+     - Cs is 2.4 pF. The zero loop is the slower loop, and the ``loops``
+       band reaches 32 MHz, past the doublet.
+     - ``op`` prints ``cs_over_9cgs`` (Cs over 9 Cgs of the full-scale
+       NMOS, schematic Cgs) and the ``loops`` rows.
+   * - DR-5
+     - Voltage injection between two capacitive nodes of similar size reads
+       a wrong phase margin, and the faster loop crossed above the band.
+     - high
+     - Injection is in series with each amplifier's inverting input, on
+       tones from 0.25 to 32 MHz, and a crossover outside the band is an
+       error.
+     - ``loops`` and the known-answer test of the loop-gain code on a
+       synthetic two-pole loop (``tests/test_loopgain.py``).
+   * - DR-6
+     - Settling was timed from the core's own enable, and ``ready`` rose
+       with the tone absent.
+     - medium
+     - ``startup`` runs the whole macro with the controller and times both
+       anchors from the ``en`` edge. ``ready`` is qualified by
+       ``lock_detect``.
+     - ``startup`` rows, and the Icarus testbench of the controller. The
+       recorded runs with the tone absent and late are not made yet.
+   * - DR-7
+     - Switching the test mux onto vp kicks the line while the loops run.
+     - medium
+     - ``ready`` falls for 2.5 us after any change of ``test_sel``.
+     - The Icarus testbench of the controller checks the 2.5 us. The
+       recorded top-level run that cycles the mux is not made yet.
+   * - DR-8
+     - A readback curve that ends at the anchors clamps and reads railed or
+       mismatched outputs as exact.
+     - medium
+     - The committed curve runs to 0.5 Vp, extrapolates on the end slope,
+       and an output past the extended span is an error.
+     - ``tests/test_readback.py`` (0.64 V and 0.86 V, both row orders, a
+       garbled file, a missing file).
+   * - DR-9
+     - The simulation cost was undercounted.
+     - medium
+     - The rate was measured on the first core netlist, and the sweep uses
+       five amplitude steps after a pre-charged start.
+     - The measured rate in the README and the CI run time.
+
+2 Findings of the second review
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Pre-charging the vg and vp lines does not preset the loops, because
+       each loop's slow state is the amplifier output at the driver gate,
+       and no block held the levels or the switches.
+     - high
+     - During ``hold`` each line driver disconnects its amplifier and ties
+       the driver gate to a reference diode of the amplifier's own mirror
+       density, so the driver starts at its typical current. The switches
+       and the reference are in ``vg_drive`` and ``vp_drive``, and the
+       controller drives ``hold``.
+     - ``startup`` rows at every corner.
