@@ -11,7 +11,7 @@ Venv env 0 0
 
 .save v(vg) v(vp) v(out) v(vdd)
 .save v(xcore.xdet.xfull.drain) v(xcore.xdet.xfull.src)
-.save @n.xcore.xdet.xfull.xmn.nsg13_lv_nmos[vdss] @n.xcore.xdet.xfull.xmn.nsg13_lv_nmos[cgs]
+.save @n.xcore.xdet.xfull.xmn.nsg13_lv_nmos[vdss] @n.xcore.xdet.xfull.xmn.nsg13_lv_nmos[cgg]
 .save @n.xcore.xdet.xfull.xmp.nsg13_lv_pmos[vth] @n.xcore.xdet.xfull.xmp.nsg13_lv_pmos[vgs]
 .save @n.xcore.xdet.xfull.xmp.nsg13_lv_pmos[vds]
 .save v(xcore.ota_zero) v(xcore.xotaz.tail) @n.xcore.xotaz.xm2.nsg13_lv_nmos[vdss] @n.xcore.xotaz.xm4.nsg13_lv_pmos[vdss]
@@ -34,9 +34,9 @@ let vov = abs(@n.xcore.xdet.xfull.xmp.nsg13_lv_pmos[vgs]) - abs(@n.xcore.xdet.xf
 let load = vov - 3*abs(@n.xcore.xdet.xfull.xmp.nsg13_lv_pmos[vds])
 meas tran load_margin_v min load from=2.1u to=2.2u
 
-* source bypass against 9 Cgs (DR-4)
-meas tran cgs_full avg @n.xcore.xdet.xfull.xmn.nsg13_lv_nmos[cgs] from=2.1u to=2.2u
-let cs_ratio = 2.4e-12/(9*abs(cgs_full))
+* source bypass against 9 Cgs, taken as the whole gate capacitance (DR-4)
+meas tran cgg_full avg @n.xcore.xdet.xfull.xmn.nsg13_lv_nmos[cgg] from=2.1u to=2.2u
+let cs_ratio = 2.4e-12/(9*abs(cgg_full))
 echo "cs_over_9cgs = $&cs_ratio"
 
 * amplifier output windows

@@ -17,7 +17,7 @@ Xotaf  vref_full sense_full ota_full nbias vdd vss ota5t
 Xdrvf  ota_full vp nbias hold vdd vss vp_drive
 
 * bias and lock
-Xbias  bias_en nbias pref vdd vss bias_gen
+Xbias  bias_en nbias vdd vss bias_gen
 Xlock  out_zero out_full nbias lock vdd vss lock_detect
 
 * The replica outputs reach the loop amplifiers through the ports sense_zero and

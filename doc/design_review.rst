@@ -32,7 +32,8 @@ list that CI prints.
      - An rppd Rl in series with each load PMOS takes most of the drop.
      - ``op`` prints ``crest_margin_v`` (VDS less VDS,sat at the crest,
        full-scale NMOS) and ``load_margin_v`` (Vov less 3 VSD, full-scale
-       PMOS) at every corner. The ``sweep`` rows at every corner.
+       PMOS) at every corner, held by the rows ``crest_margin`` and
+       ``load_margin``. The ``sweep`` rows at every corner.
    * - DR-2
      - The full-scale anchor's mismatch was budgeted at the zero anchor's
        sensitivity and reached 11.5 mV at 3 sigma.
@@ -56,8 +57,9 @@ list that CI prints.
      - high
      - Cs is 2.4 pF. The zero loop is the slower loop, and the ``loops``
        band reaches 32 MHz, past the doublet.
-     - ``op`` prints ``cs_over_9cgs`` (Cs over 9 Cgs of the full-scale
-       NMOS, schematic Cgs) and the ``loops`` rows.
+     - ``op`` prints ``cs_over_9cgs`` (Cs over nine times the whole gate
+       capacitance of the full-scale NMOS, schematic), held by the row
+       ``source_bypass``, and the ``loops`` rows.
    * - DR-5
      - Voltage injection between two capacitive nodes of similar size reads
        a wrong phase margin, and the faster loop crossed above the band.

@@ -4,15 +4,16 @@
 
 The core is a constant-gm loop. The nbias diode is one consumer unit (`sg13_lv_nmos` w=4u l=1u), so nbias is the gate voltage of that unit at the core current. The resistor side has four units (K = 4) over a 110 kohm rppd and takes a quarter of the diode current through a 4:1 PMOS mirror. The rppd is sized so that a unit at VDS = 0.5 V takes 5 uA at tt. The diode itself runs at about 4 uA, because a unit at VDS = 0.3 V carries about 20% less than at 0.5 V.
 
-pref has its own branch, one NMOS unit from nbias into one PMOS unit (w=2u l=1u) connected as a diode, with 0.3 pF of cap_cmim to vdd. A diode of 5 uA cannot slew the 2 pF of line-driver gates in time, so eight more unit pairs of the same density share pref after enable. A timer (0.3 uA into 0.1 pF) removes them about 200 ns after `en` at tt, in three steps: their gates are isolated, their shared drain is opened, and their gates are pulled off. Their channel charge therefore lands on their own gates and not on nbias or pref.
+An earlier version also had a `pref` output for the pre-charge of the line-driver gates, with its own branch, eight speed-up unit pairs and a timer. It was removed once the line drivers took their pre-charge level from a reference diode of their own (see the core notes), and the figures and entries below that name `pref` belong to that version.
 
-The start-up device pulls pgate into nbias while sx is high. A 0.3 uA pull-up holds sx high until nbias has risen close to its final value. With `en` low, nbias is pulled to vss, pgate and pref to vdd, sx and the timer to vss, the speed-up branch is held out, and only leakage flows.
-
-The line-driver gates must be tied to pref from the rising edge of `bias_en`, as in the testbench. By estimate, 2 pF at vdd connected after the timer has run out would pull pref up by about 0.5 V, and the 5 uA branch alone would take about 250 ns to bring it back. That case was not simulated.
+The start-up device pulls pgate into nbias while sx is high. A 0.3 uA pull-up holds sx high until nbias has risen close to its final value. With `en` low, nbias is pulled to vss, pgate to vdd and sx to vss, and only leakage flows.
 
 ## 2 Results
 
-The testbench loads nbias with 17 units at VDS = 0.5 V and pref with one unit and, through a transmission gate (NMOS w=4u, PMOS w=8u), with 2 pF of driver gates that start at vdd. The hold ends at 500 ns. A second copy starts enabled, with nbias at vdd and pref and pgate at vss. Settling is counted to 2% of each output's gate-source voltage (nbias from vss, pref from vdd). The table gives the figures of the runs made on 2026-12-23 with `signoff sim` on the bias testbench, on the schematic.
+The present version (no `pref`) gave these figures at tt in `signoff sim signoff/moudet.toml bias --corner tt` on 2026-12-23: start_ns 38.9, start_rails_ns 69.3, unit_ua 4.93, supply_ua 5.68 and off_na 7.0. The other corners of the present version come from the CI run.
+
+
+The testbench loads nbias with 17 units at VDS = 0.5 V and pref with one unit and, through a transmission gate (NMOS w=4u, PMOS w=8u), with 2 pF of driver gates that start at vdd. The hold ends at 500 ns. A second copy starts enabled, with nbias at vdd and pref and pgate at vss. Settling is counted to 2% of each output's gate-source voltage (nbias from vss, pref from vdd). The table gives the figures of the runs made on 2026-12-23 on the version with `pref` with `signoff sim` on the bias testbench, on the schematic.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

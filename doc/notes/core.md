@@ -1,0 +1,27 @@
+# Core design notes
+
+Failures met while closing the two replica loops of the core. Each entry gives the symptom, the cause and the fix. The runs were made at tt, ss_cold and ff_hot on the schematic, with plain ngspice decks in a scratch folder and then with `signoff sim`.
+
+## 1 Full-scale loop with the wrong sign
+
+With the full-scale replica on the amplifier input that lowers `vp` when the output is high, the loop ran `vp` to the rail. A lower load resistance with the NMOS current held raises the output, so `vp` must rise when the full-scale output is high. Both loops now take their replica's output on the inverting input, as the plan has it.
+
+## 2 Tone on the gate-bias line
+
+The first core showed about 50 mV of 2.4 GHz ripple on `vg`, because the tones reach the line through each 7 kohm Rb and the line driver is about 7 kohm. The zero replica then rectified the main input's tone. The line now has 2 pF of cap_cmim in det_array, which holds the ripple near 1 mV, and `vp` has 0.5 pF against drain ripple through Cgd.
+
+## 3 Amplifier output outside its window
+
+The first amplifier used W/L = 10 input devices and drove the PMOS gate of the line driver directly. At 0.85 V in, the tail sat near 0.57 V at tt and 0.50 V at ss_cold, while the driver gate needed 0.61 V and 0.44 V, so the output device was in triode and the gain fell to 2 at tt and 0.1 at ss_cold. An NMOS transconductor between the two fixed the window but left the balanced output 0.27 V from the driver's gate at ss_cold, which the five-transistor gain of about 30 turned into 8 mV of anchor offset. The input pair is now narrow and long (4 um by 16 um), which puts the tail near 0.29 V, and the mirror is wide (16 um by 2 um), which lifts the balanced output to 0.56 V at ss_cold. The drivers copy the mirror's current density, so the output sits near its balanced point at every corner.
+
+## 4 Low amplifier gain
+
+The five-transistor gain stayed between 23 and 46 for input devices of 2 to 16 um and mirrors of 1 to 4 um, because VA of the lv devices in weak and moderate inversion is only about 2 V at L = 4 um. The gain was not raised further. The anchor offset is kept small by sizing the drivers to the mirror's density instead (entry 3).
+
+## 5 Slow pre-charge
+
+The first pre-charge reference of each driver carried 5 uA, and it took about 300 ns to pull 8 pF of compensation from the rail. `vg` was still near zero at the end of the hold. The reference now carries 20 uA in vg_drive and 10 uA in vp_drive, and it is switched off with the hold. Single PMOS fingers wider than about 20 um were also found to carry almost no current in the kit's model, so every device wider than 10 um is split with `ng`.
+
+## 6 Slow whole-macro runs
+
+A whole-macro run at tt costs about 250 s of CPU per simulated microsecond, five times the core alone, because the top holds about 140 transistors, and the first bias generator carried a pref branch with eight speed-up units and a timer that no block needed once the drivers took their own pre-charge reference. The pref branch was removed, trapezoidal integration at reltol 1e-3 replaced Gear at 1e-4 (1.7 times faster, with outputs within 0.2 mV), and every bench was cut to the shortest window its measurement allows.
