@@ -13,7 +13,7 @@ rsup    vdd   vddi  1
 vmeas   vddi  vddl  0
 ven     enr   0     pwl(0 0 100n 0 100.1n {vsupply})
 ren     enr   en    100
-xbias   en nbias pref vddi 0 bias_gen
+xbias   en nbias vddi 0 bias_gen
 xcn     nbias 0     cparasitic c=1p
 
 *----------------------------------------------------------------------

@@ -55,8 +55,8 @@ list that CI prints.
        gate and source far above fT, and a working one puts a doublet into
        the zero loop.
      - high
-     - Cs is 2.4 pF. The zero loop is the slower loop, and the ``loops``
-       band reaches 32 MHz, past the doublet.
+     - Cs is 2.4 pF, and the ``loops`` band reaches 32 MHz, past the
+       doublet, so that a second crossing shows.
      - ``op`` prints ``cs_over_9cgs`` (Cs over nine times the whole gate
        capacitance of the full-scale NMOS, schematic), held by the row
        ``source_bypass``, and the ``loops`` rows.

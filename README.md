@@ -69,4 +69,4 @@ The table lists where each part lives.
 
 ## 4 Simulation cost
 
-SIM_RATE
+A 2.4 GHz tone forces about 60,000 to 85,000 time steps per simulated microsecond. The core (three detectors, both loops, bias generator, lock detector and the idle test mux) costs about 73 s of CPU per simulated microsecond at tt: the sweep testbench (2.8 us) took 3 min 26 s in `signoff sim signoff/moudet.toml sweep --corner tt` on 2026-12-23. The whole macro with the controller and the test buffer costs about 250 s per simulated microsecond: the startup testbench (3.8 us, since cut to 3.0 us) took 16 min at tt in the same way, with the earlier bias generator of 43 devices. Every testbench therefore starts from an enable with the line drivers pre-charged and keeps only the windows its measurement needs.

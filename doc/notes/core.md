@@ -25,3 +25,11 @@ The first pre-charge reference of each driver carried 5 uA, and it took about 30
 ## 6 Slow whole-macro runs
 
 A whole-macro run at tt costs about 250 s of CPU per simulated microsecond, five times the core alone, because the top holds about 140 transistors, and the first bias generator carried a pref branch with eight speed-up units and a timer that no block needed once the drivers took their own pre-charge reference. The pref branch was removed, trapezoidal integration at reltol 1e-3 replaced Gear at 1e-4 (1.7 times faster, with outputs within 0.2 mV), and every bench was cut to the shortest window its measurement allows.
+
+## 7 Load and crest margins at ff_hot
+
+The first corner run (CI, 2026-12-23) met both margins of the operating-point testbench at tt and ss_cold but missed them at ff_hot: the full-scale NMOS kept 2.5 mV less than VDS,sat at the tone's crest (50 mV required), and the load PMOS had Vov less 3 VSD of -0.24 V. At ff_hot the rppd Rl is 10% low and the hot PMOS has about half the cold mobility, so the PMOS must supply about 6.6 kohm of the 15 kohm load and drops about 0.3 V, while at ss_cold it supplies about 4.3 kohm. Widening the PMOS lowers its Vov at ff_hot faster than its VSD, and narrowing it leaves no range for `vp` at ss_cold, where `vp` already sits at 0.08 V. The margin needs a larger share of Rl together with a load whose resistance tracks the poly resistor, or a smaller Rs for the crest. Both change the calibrated curve and every corner, so they are left for the next revision of det_array, and both rows stand on the pending list with these figures.
+
+## 8 Full-scale loop ringing at ff_hot
+
+With 1.7 pF at the vp driver's gate the full-scale loop rang near 4.3 MHz at ff_hot, and a 5 mV step of its target overshot by 45% (CI run, 2026-12-23), while tt and ss_cold stayed under 5%. The hot, fast corner puts the load PMOS closer to saturation, which raises the loop's gain and its crossover into the vp line pole and the amplifier's mirror pole. Three attempts were run with the steps testbench at ff_hot on 2026-12-23: 3.4 pF gave 22%, 3.4 pF with the vp line decoupling cut from 0.5 pF to 0.1 pF gave 19%, and 6.9 pF gave 0.5%. The compensation is now 6.9 pF.
