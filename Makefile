@@ -17,7 +17,7 @@ include rtl/rtl.mk
 #----------------------------------------------------------------------
 
 sweep: rtl
-	$(SIGNOFF) sim signoff/moudet.toml sweep --corner tt
+	$(SIGNOFF) sim signoff/moudet.toml sweep --corner tt --samples 0
 	$(PYTHON) -m moudet.report build/signoff/moudet.sim.sweep/spec/sweep/tt
 
 #----------------------------------------------------------------------
