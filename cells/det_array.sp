@@ -13,11 +13,11 @@ XRb   gate vg   vss rppd w=1u l=27u            $ 7 kohm, line pole above 30 MHz 
 
 * rectifying device
 XMn   drain gate src vss sg13_lv_nmos w=40u l=1u ng=8 rfmode=1 $ W.L = 40 um2 for matching, about 25 uA near threshold
-XRs   src  vss  vss rppd w=2u l=77u            $ 10 kohm degeneration keeps the loops' coupling below 0.7
+XRs   src  vss  vss rppd w=2u l=77u            $ 10 kohm degeneration, loops' coupling near 0.64 by hand estimate
 XCs   src  vss  cap_cmim w=40u l=40u           $ 2.4 pF, at least 9 Cgs so the source holds still at 2.4 GHz
 
 * load
-XMp   load vp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 $ triode trim element, W.L = 24 um2, VSD under Vov/3
+XMp   load vp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 $ triode trim element, W.L = 24 um2, VSD under Vov/3 at tt and ss_cold
 XRl   load drain vss rppd w=2u l=70u           $ 9 kohm takes most of the drop, keeps the load near linear
 XCd   drain vss cap_cmim w=8u l=8u             $ 0.1 pF first RF roll-off at the drain
 
