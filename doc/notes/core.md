@@ -35,3 +35,5 @@ The first corner run (CI, 2026-12-23) met both margins of the operating-point te
 With 1.7 pF at the vp driver's gate the full-scale loop rang near 4.3 MHz at ff_hot, and a 5 mV step of its target overshot by 45% (CI run, 2026-12-23), while tt and ss_cold stayed under 5%. The hot, fast corner puts the load PMOS closer to saturation, which raises the loop's gain and its crossover into the vp line pole and the amplifier's mirror pole. Three attempts were run with the steps testbench at ff_hot on 2026-12-23: 3.4 pF gave 22%, 3.4 pF with the vp line decoupling cut from 0.5 pF to 0.1 pF gave 19%, and 6.9 pF gave 0.5%. The compensation is now 6.9 pF.
 
 The larger capacitor slowed the full-scale loop more than planned. In the CI run that followed, its gain at 0.25 MHz, the lowest injected tone, was 0.88 at tt, so its crossover lies below the loops testbench's band and the phase-margin rows gave no figure. The startup rows still held, with the full-scale anchor settled 1.82 us after `en` at ss_cold. Splitting the compensation (a smaller capacitor with a series resistor for a zero near the crossover) is the next step, and it must be checked on the steps testbench at ff_hot and the loops testbench at every corner.
+
+A later check of the steps testbench found that at ss_cold the full-scale output covers only about 2.7 mV of its 5 mV step within 1.5 us, so the 5.6% overshoot recorded there measures an unsettled step and must not be read as met. The loop's gain spreads about 15 times over corners with `vp` (0.08 V at ss_cold, 0.50 V at ff_hot), and a series-resistor zero or extra `vp` current did not fix it. The load of det_array must change first. A stricter steps testbench and a loops post script that combines both injections are drafted but not yet run in CI.
