@@ -74,6 +74,8 @@ The table is the `spec/table.md` of `signoff run signoff/moudet.toml`, run by `.
 | zero-loop amplifier output below its mirror's saturation limit | at least 0 | 0.14083 | V | ff_hot | 0.14083 | 0.39128 | met on the schematic |
 | full-scale amplifier output below its mirror's saturation limit | at least 0 | 0.22355 | V | ff_hot | 0.22355 | 0.35946 | met on the schematic |
 
+Note that the full-scale step row's 5.6% at ss_cold comes from a step that had not settled within its window (about 2.7 mV of 5 mV covered), so that figure is not a true overshoot. The design notes of the core give the cause.
+
 ## 2 Use
 
 Two commands cover the project:
