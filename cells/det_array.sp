@@ -17,8 +17,10 @@ XRs   src  vss  vss rppd w=2u l=77u            $ 10 kohm degeneration, loops' co
 XCs   src  vss  cap_cmim w=40u l=40u           $ 2.4 pF, at least 9 Cgs so the source holds still at 2.4 GHz
 
 * load
-XMp   load vp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 $ triode trim element, W.L = 24 um2, VSD under Vov/3 at tt and ss_cold
-XRl   load drain vss rppd w=2u l=70u           $ 9 kohm takes most of the drop, keeps the load near linear
+XMp   load vp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 $ triode trim element, W.L = 24 um2 for matching; with 7 kohm of Rl its VSD exceeds Vov/3 at every corner (open)
+XRl   load drain vss rppd w=2u l=54.4u         $ 7 kohm takes more than half the drop at tt; leaves the PMOS
+*                                               a share at ss_cold, where 9 kohm left it almost none and the
+*                                               full-scale loop without gain
 XCd   drain vss cap_cmim w=8u l=8u             $ 0.1 pF first RF roll-off at the drain
 
 * output low-pass

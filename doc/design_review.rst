@@ -33,7 +33,9 @@ list that CI prints.
      - ``op`` prints ``crest_margin_v`` (VDS less VDS,sat at the crest,
        full-scale NMOS) and ``load_margin_v`` (Vov less 3 VSD, full-scale
        PMOS) at every corner, held by the rows ``crest_margin`` and
-       ``load_margin``. The ``sweep`` rows at every corner.
+       ``load_margin``. The ``sweep`` rows at every corner. Both margin rows
+       are missed since Rl went to 7 kohm to give the full-scale loop gain
+       at ss_cold, and stand on the pending list with their figures.
    * - DR-2
      - The full-scale anchor's mismatch was budgeted at the zero anchor's
        sensitivity and reached 11.5 mV at 3 sigma.
@@ -66,9 +68,13 @@ list that CI prints.
      - high
      - Injection is in series with each amplifier's inverting input, on
        tones from 0.25 to 32 MHz, and a crossover outside the band is an
-       error.
-     - ``loops`` and the known-answer test of the loop-gain code on a
-       synthetic two-pole loop (``tests/test_loopgain.py``).
+       error. The impedance ratio there falls to about 2, so each run
+       injects voltage and then current on the same tones, and the loop
+       gain is Middlebrook's combination of the two.
+     - ``loops``, which prints each loop's smallest impedance ratio
+       (``zero_impedance_ratio``, ``full_impedance_ratio``), and the
+       known-answer tests of the loop-gain code on synthetic two-pole loops
+       seen through a finite impedance ratio (``tests/test_loopgain.py``).
    * - DR-6
      - Settling was timed from the core's own enable, and ``ready`` rose
        with the tone absent.

@@ -165,17 +165,27 @@ def impedance_ratio_from_injections(tv, ti):
 #----------------------------------------------------------------------
 
 def measure_loops(folder):
+    """Crossover, phase margin and impedance ratio of each loop from the voltage and current records.
+
+    loops.txt holds v(sense), v(out) of each loop under voltage injection, loops_current.txt the
+    currents on both sides of the injection point under current injection on the same tones. The
+    loop gain is Middlebrook's combination of the two ratios, because the impedance ratio at the
+    injection point is too small for either alone."""
     folder = Path(folder)
     tones, fundamental = read_tones(folder / "loops_tones.txt")
-    time, (x_zero, y_zero, x_full, y_full) = read_wrdata(folder / "loops.txt", 4)
-    nodes = {"zero": (x_zero, y_zero), "full": (x_full, y_full)}
+    v_time, voltages = read_wrdata(folder / "loops.txt", 4)
+    i_time, currents = read_wrdata(folder / "loops_current.txt", 4)
 
     figures = {}
-    for name in LOOPS:
+    for index, name in enumerate(LOOPS):
+        pair = slice(2 * index, 2 * index + 2)
         try:
-            frequencies, gain = loop_gain(time, *nodes[name], tones[name], fundamental)
-            figures[f"{name}_fc_mhz"], figures[f"{name}_pm_deg"] = crossover(frequencies, gain)
+            frequencies, tv = loop_gain(v_time, *voltages[pair], tones[name], fundamental)
+            _, ti = loop_gain(i_time, *currents[pair], tones[name], fundamental)
+            fc, pm = crossover(frequencies, middlebrook(tv, ti))
         except MeasureError as error:
             raise MeasureError(f"{name} loop: {error}") from None
-        figures[f"{name}_fc_mhz"] /= 1e6
-    return {name: figures[name] for name in ("zero_pm_deg", "full_pm_deg", "zero_fc_mhz", "full_fc_mhz")}
+        figures[f"{name}_pm_deg"] = pm
+        figures[f"{name}_fc_mhz"] = fc / 1e6
+        figures[f"{name}_impedance_ratio"] = impedance_ratio_from_injections(tv, ti)
+    return figures

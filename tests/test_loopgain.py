@@ -36,38 +36,59 @@ def exact(loop):
 # Synthetic records
 #----------------------------------------------------------------------
 
+def source_over_load(f):
+    """Z_source/Z_load at the injection point: 10 kOhm into a 1 pF gate, plus 5%."""
+    return 1e4 * 2j * np.pi * f * 1e-12 + 0.05
+
+
+def record(time, loop, bins, other_bins, level, amplitude, rng):
+    """Amplifier-side and return-side records of one loop whose injection ratio is loop(f) = -Y/X."""
+    x = np.full_like(time, level)
+    y = np.full_like(time, level)
+    for k in bins:
+        f = k * FUNDAMENTAL
+        injected = amplitude * np.exp(1j * rng.uniform(0, 2 * np.pi))
+        x_tone = injected / (1 + loop(f))
+        y_tone = -loop(f) * x_tone
+        x += np.real(x_tone * np.exp(2j * np.pi * f * time))
+        y += np.real(y_tone * np.exp(2j * np.pi * f * time))
+    for k in other_bins:
+        coupled = 0.25 * amplitude * np.exp(1j * rng.uniform(0, 2 * np.pi, 2))
+        x += np.real(coupled[0] * np.exp(2j * np.pi * k * FUNDAMENTAL * time))
+        y += np.real(coupled[1] * np.exp(2j * np.pi * k * FUNDAMENTAL * time))
+    for node in (x, y):
+        node += 10 * amplitude * np.sin(2 * np.pi * 2.4013e9 * time + rng.uniform(0, 2 * np.pi))
+        node += rng.normal(0, 0.1 * amplitude, len(time))
+    return x, y
+
+
 def synthesise(folder, zero=ZERO_LOOP, full=FULL_LOOP, zero_bins=ZERO_BINS, full_bins=FULL_BINS,
-               periods=2, step=0.1e-9, swap=False, invert=False, seed=1):
-    """Voltage injection in both loops on their own bins, with a 2.4 GHz interferer, noise and coupling."""
+               periods=2, step=0.1e-9, swap=False, invert=False, seed=1, ratio=source_over_load,
+               damage_current=False):
+    """Voltage and current injection in both loops on their own bins, at a finite impedance ratio, with a
+    2.4 GHz interferer, noise and coupling. damage_current swaps and inverts the current record alone."""
     rng = np.random.default_rng(seed)
     count = round(periods / FUNDAMENTAL / step)
     time = np.arange(count + 1) * step
-    nodes = []
+    voltages, currents = [], []
     for loop, bins, other_bins, level in ((zero, zero_bins, full_bins, 0.85), (full, full_bins, zero_bins, 0.65)):
-        x = np.full_like(time, level)
-        y = np.full_like(time, level)
-        for k in bins:
-            f = k * FUNDAMENTAL
-            injected = 2e-3 * np.exp(1j * rng.uniform(0, 2 * np.pi))
-            x_tone = injected / (1 + loop(f))
-            y_tone = -loop(f) * x_tone
-            x += np.real(x_tone * np.exp(2j * np.pi * f * time))
-            y += np.real(y_tone * np.exp(2j * np.pi * f * time))
-        for k in other_bins:
-            coupled = 0.5e-3 * np.exp(1j * rng.uniform(0, 2 * np.pi, 2))
-            x += np.real(coupled[0] * np.exp(2j * np.pi * k * FUNDAMENTAL * time))
-            y += np.real(coupled[1] * np.exp(2j * np.pi * k * FUNDAMENTAL * time))
-        for node in (x, y):
-            node += 20e-3 * np.sin(2 * np.pi * 2.4013e9 * time + rng.uniform(0, 2 * np.pi))
-            node += rng.normal(0, 0.2e-3, len(time))
+        tv = lambda f, loop=loop: loop(f) * (1 + ratio(f)) + ratio(f)
+        ti = lambda f, loop=loop: loop(f) * (1 + 1 / ratio(f)) + 1 / ratio(f)
+        x, y = record(time, tv, bins, other_bins, level, 2e-3, rng)
+        xi, yi = record(time, ti, bins, other_bins, 0.0, 100e-9, rng)
         if invert:
             y = 2 * level - y
-        nodes += [y, x] if swap else [x, y]
+            yi = -yi
+        if damage_current:
+            xi, yi = -yi, xi
+        voltages += [y, x] if swap else [x, y]
+        currents += [yi, xi] if swap else [xi, yi]
 
-    write_wrdata(folder / "loops.txt", time, nodes)
+    write_wrdata(folder / "loops.txt", time, voltages)
+    write_wrdata(folder / "loops_current.txt", time, currents)
     (folder / "loops_tones.txt").write_text(
         f"zero {' '.join(map(str, zero_bins))}\nfull {' '.join(map(str, full_bins))}\nfundamental_hz 250000\n")
-    return time, nodes
+    return time, voltages
 
 
 #----------------------------------------------------------------------
@@ -78,11 +99,32 @@ def test_two_pole_loops_recovered(tmp_path):
     synthesise(tmp_path)
     run = run_bench("loops", tmp_path)
     assert run.code == 0, run.stderr
-    assert set(run.figures) == {"zero_pm_deg", "full_pm_deg", "zero_fc_mhz", "full_fc_mhz"}
-    for name, loop in (("zero", ZERO_LOOP), ("full", FULL_LOOP)):
+    assert set(run.figures) == {f"{name}_{figure}" for name in ("zero", "full")
+                                for figure in ("pm_deg", "fc_mhz", "impedance_ratio")}
+    for name, loop, bins in (("zero", ZERO_LOOP, ZERO_BINS), ("full", FULL_LOOP, FULL_BINS)):
         fc, pm = exact(loop)
         assert run.figures[f"{name}_pm_deg"] == pytest.approx(pm, abs=1.0)
         assert run.figures[f"{name}_fc_mhz"] == pytest.approx(fc / 1e6, rel=0.02)
+        smallest = np.min(np.abs(1 / source_over_load(np.array(bins) * FUNDAMENTAL)))
+        assert run.figures[f"{name}_impedance_ratio"] == pytest.approx(smallest, rel=0.02)
+
+
+def test_voltage_injection_alone_would_read_the_margin_high():
+    # 3 kOhm into 1 pF: the voltage ratio alone reads each margin more than 3 deg high, and at the
+    # 10 kOhm of source_over_load its capacitive floor holds |Tv| above 1 at the top tone
+    for loop, bins in ((ZERO_LOOP, ZERO_BINS), (FULL_LOOP, FULL_BINS)):
+        f = np.array(bins) * FUNDAMENTAL
+        ratio = 3e3 * 2j * np.pi * f * 1e-12 + 0.05
+        tv = loop(f) * (1 + ratio) + ratio
+        assert crossover(f, tv)[1] - exact(loop)[1] > 3
+        tv = loop(f) * (1 + source_over_load(f)) + source_over_load(f)
+        with pytest.raises(MeasureError):
+            crossover(f, tv)
+
+
+def test_damaged_current_record_fails(tmp_path):
+    synthesise(tmp_path, damage_current=True)
+    assert_failed(run_bench("loops", tmp_path))
 
 
 def test_exact_answer_of_the_zero_loop():
@@ -222,7 +264,7 @@ def test_small_record_is_good(loop_folder):
     assert run.code == 0, run.stderr
 
 
-@pytest.mark.parametrize("name", ["loops.txt", "loops_tones.txt"])
+@pytest.mark.parametrize("name", ["loops.txt", "loops_current.txt", "loops_tones.txt"])
 def test_missing_file_fails(loop_folder, name):
     (loop_folder / name).unlink()
     assert_failed(run_bench("loops", loop_folder))
@@ -236,8 +278,9 @@ def test_missing_file_fails(loop_folder, name):
     lambda lines: [" ".join(line.split()[:6]) for line in lines],
     lambda lines: [],
 ])
-def test_garbled_record_fails(loop_folder, damage):
-    path = loop_folder / "loops.txt"
+@pytest.mark.parametrize("name", ["loops.txt", "loops_current.txt"])
+def test_garbled_record_fails(loop_folder, damage, name):
+    path = loop_folder / name
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
     assert_failed(run_bench("loops", loop_folder))
 

@@ -36,4 +36,18 @@ With 1.7 pF at the vp driver's gate the full-scale loop rang near 4.3 MHz at ff_
 
 The larger capacitor slowed the full-scale loop more than planned. In the CI run that followed, its gain at 0.25 MHz, the lowest injected tone, was 0.88 at tt, so its crossover lies below the loops testbench's band and the phase-margin rows gave no figure. The startup rows still held, with the full-scale anchor settled 1.82 us after `en` at ss_cold. Splitting the compensation (a smaller capacitor with a series resistor for a zero near the crossover) is the next step, and it must be checked on the steps testbench at ff_hot and the loops testbench at every corner.
 
-A later check of the steps testbench found that at ss_cold the full-scale output covers only about 2.7 mV of its 5 mV step within 1.5 us, so the 5.6% overshoot recorded there measures an unsettled step and must not be read as met. The loop's gain spreads about 15 times over corners with `vp` (0.08 V at ss_cold, 0.50 V at ff_hot), and a series-resistor zero or extra `vp` current did not fix it. The load of det_array must change first. A stricter steps testbench and a loops post script that combines both injections are drafted but not yet run in CI.
+A later check of the steps testbench found that at ss_cold the full-scale output covers only about 2.7 mV of its 5 mV step within 1.5 us, so the 5.6% overshoot recorded there measures an unsettled step and must not be read as met. The loop's gain spreads about 15 times over corners with `vp` (0.08 V at ss_cold, 0.50 V at ff_hot), and a series-resistor zero or extra `vp` current did not fix it. The load of det_array must change first. The stricter steps testbench and the loops post script that combines both injections went into the project with entry 9.
+
+## 9 Full-scale loop without gain at ss_cold
+
+Symptom: with Rl at 9 kohm and 6.9 pF at the vp driver's gate, the full-scale output covered only 2.7 mV of a 5 mV step in 1.5 us at ss_cold, and neither the steps nor the loops testbench wrote a record there (runs of 2026-12-23).
+
+Cause: the required load resistance follows vdd - 0.85 V, which is 0.23 V at ss_cold and 0.47 V at ff_hot. With 9 kohm of Rl the PMOS was left almost no share of the load at ss_cold, so `vp` sat at 0.11 V with the PMOS far into triode. There the output moves with `vp` by about VSD/(Vov - VSD), near 0.2 against 0.9 at ff_hot, and the vp driver ran at a third of its ff_hot current. The loop's gain then spread about 15 times over corners, more than one compensation capacitor can serve.
+
+Attempts, each run on 2026-12-23 with `signoff sim` on copies of the core in a scratch folder (a 5.2 us transient with both target steps, and the op testbench):
+
+1. A vp driver with a constant current over corners: the amplifier's PMOS drives an NMOS mirror that sinks from `vp`, and an rppd pulls `vp` up from vdd, so that the load gate's VSG is I.R. With a 10 kohm degeneration the amplifier output reached the bottom of its window at ss_cold (28 mV left), and the loop did not lock there. With 5 kohm it locked, but at ss_cold the step still covered only 3.2 mV, and at ff_hot it overshot by 16%. The driver was not the main cause.
+2. Rl at 7 kohm with that driver: ss_cold covered 4.9 mV, but the 30 kohm pull-up put a pole near 4 MHz on `vp`, and ff_hot rang near 3.3 MHz with barely any damping. Rl at 6 kohm oscillated at ff_hot.
+3. Rl at 7 kohm with the original driver: `vp` sits at 0.24 V at ss_cold, and the step covered 4.8 mV there, but ff_hot rang at 3.3 MHz with about 25% overshoot at 6.9 pF. At 12 pF the ff_hot step settles with a single dip, and ss_cold covers 4.6 mV in 1.5 us. At 14 pF ss_cold covered 4.4 mV.
+
+Fix: Rl is 7 kohm and the vp driver's compensation is 12 pF; the driver is unchanged. The readback curve was regenerated with `make curve`'s run. The sweep then read 9.7% at ff_hot and 7.5% at ss_cold (`signoff sim`, sweep bench, 2026-12-23). The load and crest margins became worse, because the PMOS now takes a larger share of the load and the loops settle at a higher `vg` (0.61 V against 0.57 V at tt): in the op testbench the load's Vov less 3 VSD is -0.23 V at tt, -0.07 V at ss_cold and -0.46 V at ff_hot, and the crest margin is 26 mV at tt and -43 mV at ff_hot against 50 mV. Both stay on the pending list with entry 7. The loops now meet 55 degrees at every corner (the loops testbench's notes give the figures), which the earlier load could not show at all.
