@@ -30,30 +30,30 @@ uW built-in on-chip auto-calibrating RF amplitude detector in 65 nm CMOS"
 
 ## 1 Results
 
-The table is the `spec/table.md` of `signoff run signoff/moudet.toml`, run by `.ci/run` in a fresh clone of commit 3815355 on 2026-12-23, on this machine's 8 cores (39 min). Every figure is from the schematic, with estimated wire loads, because det_array is not drawn yet. The rows without a figure, the two design-rule rows missed at ff_hot and the parts not built yet stand on `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS.
+The table is the `spec/table.md` of `signoff run signoff/moudet.toml`, run by `.ci/run` in a fresh clone of commit c416013 on 2026-12-23, on this machine's 8 cores (28 min). Every figure is from the schematic, with estimated wire loads, because det_array is not drawn yet. The rows without a figure (the model and the controller's flow, not built yet), the two design-rule rows of det_array (crest margin missed at tt and ff_hot, load margin at every corner) and the parts not built yet stand on `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst readback error, 0.2 to 0.4 Vp at 2.4 GHz | at most 15 | 9.0361 | % | ff_hot | 0.31786 | 9.0361 | met on the schematic |
-| worst readback error, 0.2 to 0.4 Vp, every mismatch sample | at most 15 | 2.5297 | % | tt sample 3 | 0.27442 | 2.5297 | met on the schematic |
-| worst readback error, 0.25 to 0.4 Vp | at most 8 | 6.6912 | % | ff_hot | 0.1363 | 6.6912 | met on the schematic (stretch) |
-| worst readback error, 0.25 to 0.4 Vp, every mismatch sample | at most 8 | 1.5608 | % | tt sample 2 | 0.27442 | 1.5608 | met on the schematic (stretch) |
-| output with no input, less 0.85 V | at least -8, at most 8 | -1.448 | mV | ff_hot | -1.448 | 1.125 | met on the schematic |
-| output with no input, less 0.85 V, mean and 3 sigma | at least -8, at most 8 | 6.7212 | mV | tt, 3sigma of 20 samples | -5.9594 | 6.7212 | met on the schematic |
-| output at 0.4 Vp, less 0.65 V | at least -8, at most 8 | -2.655 | mV | ss_cold | -2.655 | 2.607 | met on the schematic |
-| output at 0.4 Vp, less 0.65 V, mean and 3 sigma | at least -8, at most 8 | 6.295 | mV | tt, 3sigma of 20 samples | -4.7393 | 6.295 | met on the schematic |
-| zero-input loop at its quiescent point, other loop closed | at least 55 |  | deg |  |  |  | not measured |
-| full-scale loop at its quiescent point, other loop closed | at least 55 |  | deg |  |  |  | not measured |
-| 5 mV step of the 0.85 V target, under the tone | at most 10 | 1.5245 | % | tt | 0.1146 | 1.5245 | met on the schematic |
-| 5 mV step of the 0.65 V target, under the tone | at most 10 | 5.6256 | % | ss_cold | 0.50176 | 5.6256 | met on the schematic |
-| enable to zero-input anchor within 2 mV of final | at most 2 | 1.4462 | us | ff_hot | 0.75415 | 1.4462 | met on the schematic |
-| enable to full-scale anchor within 2 mV of final | at most 2 | 1.8157 | us | ss_cold | 0.88767 | 1.8157 | met on the schematic |
+| worst readback error, 0.2 to 0.4 Vp at 2.4 GHz | at most 15 | 9.7221 | % | ff_hot | 0.21271 | 9.7221 | met on the schematic |
+| worst readback error, 0.2 to 0.4 Vp, every mismatch sample | at most 15 | 2.8231 | % | tt sample 3 | 0.35595 | 2.8231 | met on the schematic |
+| worst readback error, 0.25 to 0.4 Vp | at most 8 | 7.3042 | % | ff_hot | 0.13785 | 7.3042 | met on the schematic (stretch) |
+| worst readback error, 0.25 to 0.4 Vp, every mismatch sample | at most 8 | 1.8706 | % | tt sample 12 | 0.35595 | 1.8706 | met on the schematic (stretch) |
+| output with no input, less 0.85 V | at least -8, at most 8 | 1.035 | mV | ss_cold | -0.477 | 1.035 | met on the schematic |
+| output with no input, less 0.85 V, mean and 3 sigma | at least -8, at most 8 | 7.493 | mV | tt, 3sigma of 20 samples | -5.6212 | 7.493 | met on the schematic |
+| output at 0.4 Vp, less 0.65 V | at least -8, at most 8 | 3.075 | mV | ff_hot | 0.926 | 3.075 | met on the schematic |
+| output at 0.4 Vp, less 0.65 V, mean and 3 sigma | at least -8, at most 8 | 7.7427 | mV | tt, 3sigma of 20 samples | -5.3733 | 7.7427 | met on the schematic |
+| zero-input loop at its quiescent point, other loop closed | at least 55 | 89.896 | deg | ff_hot | 89.896 | 95.496 | met on the schematic |
+| full-scale loop at its quiescent point, other loop closed | at least 55 | 61.84 | deg | ff_hot | 61.84 | 91.519 | met on the schematic |
+| 5 mV step of the 0.85 V target, under the tone | at most 10 | 1.0471 | % | ss_cold | 0.067419 | 1.0471 | met on the schematic |
+| 5 mV step of the 0.65 V target, under the tone | at most 10 | 4.792 | % | ff_hot | 0.2794 | 4.792 | met on the schematic |
+| enable to zero-input anchor within 2 mV of final | at most 2 | 1.2906 | us | ff_hot | 0.88921 | 1.2906 | met on the schematic |
+| enable to full-scale anchor within 2 mV of final | at most 2 | 1.3001 | us | ff_hot | 0.90591 | 1.3001 | met on the schematic |
 | test pin against the selected node into 50 pF, 10 us after selection | at most 10 | 0.61629 | mV | ss_cold | 0.49131 | 0.61629 | met on the schematic |
 | the same, every mismatch sample | at most 10 | 3.94 | mV | tt sample 22 | 0.44196 | 3.94 | met on the schematic |
 | test buffer as a follower into 50 pF | at least 55 | 73.694 | deg | ff_hot | 73.694 | 88.461 | met on the schematic |
-| average supply power, loops settled, buffer on | at most 400 | 302.27 | uW | tt | 302.27 | 302.27 | met on the schematic |
-| enable through the logic, settle, read back two amplitudes | at most 15 | 4.6317 | % | tt | 4.6317 | 4.6317 | met on the schematic |
-| the same at every corner | at most 15 | 9.2968 | % | ff_hot | 4.1101 | 9.2968 | met on the schematic |
+| average supply power, loops settled, buffer on | at most 400 | 327.19 | uW | tt | 327.19 | 327.19 | met on the schematic |
+| enable through the logic, settle, read back two amplitudes | at most 15 | 4.4714 | % | tt | 4.4714 | 4.4714 | met on the schematic |
+| the same at every corner | at most 15 | 9.9873 | % | ff_hot | 4.2235 | 9.9873 | met on the schematic |
 | model output against the transistors, 0 to 0.4 Vp | at most 10 |  | mV |  |  |  | not measured |
 | failed checks of the self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -66,15 +66,15 @@ The table is the `spec/table.md` of `signoff run signoff/moudet.toml`, run by `.
 | bias generator enabled from the opposite rails | at most 200 | 76.088 | ns | ff_hot | 67.55 | 76.088 | met on the schematic |
 | lock asserts between the idle and the locked replica difference | at least 40, at most 180 | 161.99 | mV | ff_hot | 76.343 | 161.99 | met on the schematic |
 | lock releases above a replica difference of 20 mV | at least 20 | 62.342 | mV | ss_cold | 62.342 | 140.51 | met on the schematic |
-| full-scale NMOS, VDS less VDS,sat at the tone's crest | at least 0.05 | -0.0026091 | V | ff_hot | -0.0026091 | 0.13576 | missed on the schematic |
-| full-scale load PMOS, Vov less 3 VSD | at least 0 | -0.2381 | V | ff_hot | -0.2381 | 0.23412 | missed on the schematic |
-| Cs over 9 times the full-scale NMOS gate capacitance | at least 1 | 4.3248 |  | ff_hot | 4.3248 | 4.7488 | met on the schematic |
-| zero-loop amplifier output above its saturation limit | at least 0 | 0.035649 | V | ss_cold | 0.035649 | 0.32055 | met on the schematic |
-| full-scale amplifier output above its saturation limit | at least 0 | 0.2501 | V | ss_cold | 0.2501 | 0.41343 | met on the schematic |
-| zero-loop amplifier output below its mirror's saturation limit | at least 0 | 0.14083 | V | ff_hot | 0.14083 | 0.39128 | met on the schematic |
-| full-scale amplifier output below its mirror's saturation limit | at least 0 | 0.22355 | V | ff_hot | 0.22355 | 0.35946 | met on the schematic |
+| full-scale NMOS, VDS less VDS,sat at the tone's crest | at least 0.05 | -0.043311 | V | ff_hot | -0.043311 | 0.11887 | missed on the schematic |
+| full-scale load PMOS, Vov less 3 VSD | at least 0 | -0.45807 | V | ff_hot | -0.45807 | -0.067622 | missed on the schematic |
+| Cs over 9 times the full-scale NMOS gate capacitance | at least 1 | 4.3266 |  | ff_hot | 4.3266 | 4.7666 | met on the schematic |
+| zero-loop amplifier output above its saturation limit | at least 0 | 0.02385 | V | ss_cold | 0.02385 | 0.29836 | met on the schematic |
+| full-scale amplifier output above its saturation limit | at least 0 | 0.20641 | V | ss_cold | 0.20641 | 0.4102 | met on the schematic |
+| zero-loop amplifier output below its mirror's saturation limit | at least 0 | 0.16238 | V | ff_hot | 0.16238 | 0.40307 | met on the schematic |
+| full-scale amplifier output below its mirror's saturation limit | at least 0 | 0.22677 | V | ff_hot | 0.22677 | 0.40009 | met on the schematic |
 
-Note that the full-scale step row's 5.6% at ss_cold comes from a step that had not settled within its window (about 2.7 mV of 5 mV covered), so that figure is not a true overshoot. The design notes of the core give the cause.
+Both loop phase-margin rows take the loop gain from a voltage and a current injection on the same tones, because the impedance ratio at each injection point falls to about 2 (the `loops` testbench prints it). The full-scale loop at ff_hot, 61.8 degrees, is the closest to its limit.
 
 ## 2 Use
 
