@@ -41,6 +41,11 @@ def source_over_load(f):
     return 1e4 * 2j * np.pi * f * 1e-12 + 0.05
 
 
+def injection_ratios(loop, ratio):
+    """(Tv, Ti): the voltage- and current-injection ratios of a loop gain at Z_source/Z_load = ratio."""
+    return loop * (1 + ratio) + ratio, loop * (1 + 1 / ratio) + 1 / ratio
+
+
 def record(time, loop, bins, other_bins, level, amplitude, rng):
     """Amplifier-side and return-side records of one loop whose injection ratio is loop(f) = -Y/X."""
     x = np.full_like(time, level)
@@ -72,8 +77,8 @@ def synthesise(folder, zero=ZERO_LOOP, full=FULL_LOOP, zero_bins=ZERO_BINS, full
     time = np.arange(count + 1) * step
     voltages, currents = [], []
     for loop, bins, other_bins, level in ((zero, zero_bins, full_bins, 0.85), (full, full_bins, zero_bins, 0.65)):
-        tv = lambda f, loop=loop: loop(f) * (1 + ratio(f)) + ratio(f)
-        ti = lambda f, loop=loop: loop(f) * (1 + 1 / ratio(f)) + 1 / ratio(f)
+        tv = lambda f, loop=loop: injection_ratios(loop(f), ratio(f))[0]
+        ti = lambda f, loop=loop: injection_ratios(loop(f), ratio(f))[1]
         x, y = record(time, tv, bins, other_bins, level, 2e-3, rng)
         xi, yi = record(time, ti, bins, other_bins, 0.0, 100e-9, rng)
         if invert:
@@ -115,9 +120,9 @@ def test_voltage_injection_alone_would_read_the_margin_high():
     for loop, bins in ((ZERO_LOOP, ZERO_BINS), (FULL_LOOP, FULL_BINS)):
         f = np.array(bins) * FUNDAMENTAL
         ratio = 3e3 * 2j * np.pi * f * 1e-12 + 0.05
-        tv = loop(f) * (1 + ratio) + ratio
+        tv, _ = injection_ratios(loop(f), ratio)
         assert crossover(f, tv)[1] - exact(loop)[1] > 3
-        tv = loop(f) * (1 + source_over_load(f)) + source_over_load(f)
+        tv, _ = injection_ratios(loop(f), source_over_load(f))
         with pytest.raises(MeasureError):
             crossover(f, tv)
 
@@ -227,8 +232,7 @@ def test_middlebrook_recovers_loop_gain():
     f = np.array(ZERO_BINS) * FUNDAMENTAL
     loop = ZERO_LOOP(f)
     ratio = 2e3 * 2j * np.pi * f * 1e-12 + 0.05  # Z_source/Z_load: 2 kOhm into a 1 pF gate, plus 5%
-    tv = loop * (1 + ratio) + ratio
-    ti = loop * (1 + 1 / ratio) + 1 / ratio
+    tv, ti = injection_ratios(loop, ratio)
     assert np.allclose(middlebrook(tv, ti), loop, rtol=1e-9)
     assert np.max(np.abs(tv / loop - 1)) > 0.05
     assert impedance_ratio_from_injections(tv, ti) == pytest.approx(np.min(np.abs(1 / ratio)), rel=1e-9)
