@@ -2,11 +2,16 @@
 # Makefile    build, main job and checks
 #======================================================================
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV    := build/venv
 
-.PHONY: all sweep test unit signoff curve clean
+# The benches' post scripts call python3, so the environment's bin
+# leads the path once it exists.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON  ?= python3
+
+.PHONY: all sweep test unit signoff curve venv clean
 
 all: sweep
 
@@ -16,7 +21,7 @@ include rtl/rtl.mk
 # Main job: typical-corner sweep and readback
 #----------------------------------------------------------------------
 
-sweep: rtl
+sweep: venv rtl
 	$(SIGNOFF) sim signoff/moudet.toml sweep --corner tt --samples 0
 	$(PYTHON) -m moudet.report build/signoff/moudet.sim.sweep/spec/sweep/tt
 
@@ -24,20 +29,32 @@ sweep: rtl
 # Readback curve, regenerated from a fine typical-corner sweep
 #----------------------------------------------------------------------
 
-curve: rtl
+curve: venv rtl
 	$(SIGNOFF) sim benches/curve.toml curve --corner tt --samples 0
 	$(PYTHON) -m moudet.make_curve build/signoff/curve.sim.curve/spec/curve/tt/sweep_points.txt -o moudet/data/readback_tt.csv
+
+#----------------------------------------------------------------------
+# Python environment
+#----------------------------------------------------------------------
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	touch $@
 
 #----------------------------------------------------------------------
 # Whole check
 #----------------------------------------------------------------------
 
-test: rtl unit logic signoff
+test: venv rtl unit logic signoff
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: venv rtl
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

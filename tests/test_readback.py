@@ -31,13 +31,32 @@ def test_committed_table_passes_its_checks():
     assert np.all(np.diff(curve.out) < 0)
 
 
-def test_provisional_table_matches_its_generator(tmp_path):
-    header = TYPICAL_CURVE.read_text().splitlines()[0]
-    if "provisional" not in header:
-        pytest.skip("the committed table comes from simulation")
-    assert make_curve.main(["--square-law", "-o", str(tmp_path / "curve.csv")]) == 0
-    written = (tmp_path / "curve.csv").read_text().splitlines()
-    assert written[1:] == TYPICAL_CURVE.read_text().splitlines()[1:]
+def test_generator_writes_sorted_table_from_a_sweep(tmp_path):
+    table = tmp_path / "curve.csv"
+    assert make_curve.main([str(CASES / "curve_points_unordered.txt"), "-o", str(table)]) == 0
+    lines = table.read_text().splitlines()
+    assert lines[0].startswith("# generated from the typical-corner sweep by python3 -m moudet.make_curve")
+    assert lines[1] == "amp_vp,out_v"
+    written = np.array([[float(cell) for cell in line.split(",")] for line in lines[2:]])
+    np.testing.assert_array_equal(written[:, 0], [0, 0.1, 0.2, 0.3, 0.4, 0.5])
+    np.testing.assert_allclose(written[:, 1], 0.85 - 0.2 * (written[:, 0] / 0.4) ** 2, atol=1e-12)
+
+
+def test_generator_square_law_is_marked_provisional(tmp_path):
+    table = tmp_path / "curve.csv"
+    assert make_curve.main(["--square-law", "-o", str(table)]) == 0
+    lines = table.read_text().splitlines()
+    assert "provisional" in lines[0]
+    curve = read_curve(table)
+    np.testing.assert_allclose(curve.out, square_out(curve.amp), atol=1e-12)
+    assert curve.amp[-1] == pytest.approx(0.5)
+
+
+def test_generator_refuses_a_garbled_sweep(tmp_path, capsys):
+    table = tmp_path / "curve.csv"
+    assert make_curve.main([str(CASES / "sweep_text.txt"), "-o", str(table)]) == 1
+    assert "make_curve:" in capsys.readouterr().err
+    assert not table.exists()
 
 
 #----------------------------------------------------------------------

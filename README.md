@@ -85,8 +85,10 @@ Two commands cover the project:
 - `make test` builds the controller, runs the unit tests and the Icarus
   testbenches, and runs `signoff run` on every configuration in `signoff/`.
 
-`.ci/run` installs what the check needs (a Python environment with the
-`moudet` package and pytest) and runs `make test`.
+Both commands first build the Python environment they need in `build/venv`
+(the `moudet` package with NumPy and pytest, from PyPI), so a fresh clone
+needs nothing more than the tools listed below. `.ci/run` installs the
+system packages it needs and runs `make test`.
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). Its last line is the verdict. Only SIGNOFF PASS is signed
