@@ -11,7 +11,7 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON  ?= python3
 
-.PHONY: all sweep test unit signoff curve venv clean
+.PHONY: all sweep test unit signoff curve crossings venv clean
 
 all: sweep
 
@@ -32,6 +32,16 @@ sweep: venv rtl
 curve: venv rtl
 	$(SIGNOFF) sim benches/curve.toml curve --corner tt --samples 0
 	$(PYTHON) -m moudet.make_curve build/signoff/curve.sim.curve/spec/curve/tt/sweep_points.txt -o moudet/data/readback_tt.csv
+
+#----------------------------------------------------------------------
+# Crossing corners, outside CI, recorded in doc/crossings.md
+#----------------------------------------------------------------------
+
+CROSSING_BENCHES ?= op sweep steps bias lock testpin buffer
+JOBS             ?= 4
+
+crossings: venv rtl
+	$(PYTHON) -m moudet.crossings $(CROSSING_BENCHES) -j $(JOBS)
 
 #----------------------------------------------------------------------
 # Python environment
