@@ -2,11 +2,13 @@
 # Makefile    build, main job and checks
 #======================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+SIGNOFF    ?= signoff
+PYTHON_EXE ?= python3
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sweep test unit signoff curve clean
+.PHONY: all sweep test unit signoff curve layout clean
 
 all: sweep
 
@@ -29,15 +31,22 @@ curve: rtl
 	$(PYTHON) -m moudet.make_curve build/signoff/curve.sim.curve/spec/curve/tt/sweep_points.txt -o moudet/data/readback_tt.csv
 
 #----------------------------------------------------------------------
+# Layout of det_array
+#----------------------------------------------------------------------
+
+layout:
+	$(KLAYOUT) layout/det_array.py
+
+#----------------------------------------------------------------------
 # Whole check
 #----------------------------------------------------------------------
 
-test: rtl unit logic signoff
+test: rtl unit logic layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
