@@ -488,3 +488,18 @@ os.makedirs(os.path.dirname(GDS_PATH), exist_ok=True)
 layout.write(GDS_PATH)
 bbox = top.dbbox()
 print("det_array: %.1f um x %.1f um = %.0f um2" % (bbox.width(), bbox.height(), bbox.width() * bbox.height()))
+
+#----------------------------------------------------------------------
+# Picture
+#----------------------------------------------------------------------
+
+import klayout.lay as lay  # noqa: E402
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.load_layout(GDS_PATH)
+view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+os.makedirs(os.path.dirname(PNG_PATH), exist_ok=True)
+view.save_image_with_options(PNG_PATH, 1200, 920, 0, 0, 0, db.DBox(), False)
