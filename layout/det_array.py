@@ -433,7 +433,10 @@ for side in (1, -1):
     for x0, y0, metal, net, *_ in pins[side]:
         y = tracks[(side, net)]
         vline(top, metal, x0, min(y0, y), max(y0, y), 0.2)
-        via(top, x0, y, 0, 1) if metal == "Metal1" else via(top, x0, y, 1, 2)
+        if metal == "Metal1":
+            via(top, x0, y, 0, 1)
+        else:
+            via(top, x0, y, 1, 2)
 
 for net, column in links.items():
     y_top, y_bottom = tracks[(1, net)], tracks[(-1, net)]
