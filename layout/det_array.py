@@ -12,7 +12,9 @@ import klayout.db as db
 #----------------------------------------------------------------------
 # Each array block repeats its top-row pattern in the bottom row with
 # A and C exchanged, so A (main) and C (full-scale) mirror each other
-# about the horizontal axis. The pattern sets the unit count.
+# about the horizontal axis. The pattern sets the unit count, which must
+# divide ng: a unit keeps the schematic's finger width, because the
+# kit's MOS models change with it (3 um PMOS fingers moved out by 5 mV).
 
 BLOCKS = [
     # name    device   w       l       ng   pattern
@@ -21,7 +23,7 @@ BLOCKS = [
     ("rs",    "rppd",  2.0,    77.0,   1,   "ABCCBA"),
     ("rf",    "rppd",  1.0,    38.0,   1,   "ABCCBA"),
     ("rl",    "rppd",  2.0,    54.4,   1,   "ABCCBA"),
-    ("mp",    "pmos",  12.0,   2.0,    2,   "ABCCBA"),
+    ("mp",    "pmos",  12.0,   2.0,    2,   "ABC"),
 ]
 
 CAPS = {
@@ -220,7 +222,8 @@ for name, device, w, l, ng, pattern in BLOCKS:
     if device == "rppd":
         units[name] = res_unit(name + "_unit", w, round(l / per_detector, 3))
     else:
-        units[name] = mos_unit(name + "_unit", device, w / per_detector, l, max(1, ng // per_detector))
+        assert ng % per_detector == 0, "%s: %d units do not divide ng = %d" % (name, per_detector, ng)
+        units[name] = mos_unit(name + "_unit", device, w / per_detector, l, ng // per_detector)
 units["ptap"] = tap_unit("ptap_unit", "ptap1")
 units["ntap"] = tap_unit("ntap_unit", "ntap1")
 
