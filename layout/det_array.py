@@ -111,8 +111,7 @@ def vline(cell, name, x, y0, y1, width):
 
 
 def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", {k: str(v) if isinstance(v, float) else v
-                                                 for k, v in params.items()})
+    return layout.create_cell(name, "SG13_dev", params)
 
 
 def um(value):
@@ -230,11 +229,9 @@ units["ntap"] = tap_unit("ntap_unit", "ntap1")
 row_height = max(unit.height for unit in units.values())
 edge = MID_GAP / 2 + row_height          # outer edge of both rows
 
-pins = {1: [], -1: []}                   # per side: (x, y, metal, net)
+pins = {1: [], -1: []}                   # per side: x, y, metal, net, block, column, terminal, unit
 m3_stubs = []
-chains = {}
 x = 0.0
-block_spans = {}
 
 for name, device, w, l, ng, pattern in BLOCKS:
     unit = units[name]
@@ -248,7 +245,6 @@ for name, device, w, l, ng, pattern in BLOCKS:
         positions.append((x, column))
         x += width + UNIT_GAP
     x += BLOCK_GAP - UNIT_GAP
-    block_spans[name] = (start, x - BLOCK_GAP)
 
     for side in (1, -1):
         row = pattern if side == 1 else bottom_pattern(pattern)
@@ -317,8 +313,7 @@ strip_width = x - BLOCK_GAP
 slot_widths = [max(CAPS[name.split(".")[0]][0] for name in pair) + 1.2 for pair in CAP_SLOTS]
 cap_row = sum(slot_widths) + CAP_GAP * (len(CAP_SLOTS) - 1)
 cap_x = (strip_width - cap_row) / 2
-channel_depth = {}
-cap_plates = []                      # (name, side, x0, y_edge, w, l)
+cap_plates = []                      # name, side, left, w, l, top net, bottom net
 
 for pair, slot in zip(CAP_SLOTS, slot_widths):
     for side, name in zip((1, -1), pair):
@@ -358,7 +353,6 @@ def free_x(preferred, low, high):
 # A cap's plates reach Metal4 through tabs on the edge facing the array,
 # and each tab drops straight to its track. Mirrored caps share columns.
 
-drops = {1: [], -1: []}              # (x, y_tab, net)
 tab_columns = {}
 
 for name, side, left, w, l, top_net, bottom_net in cap_plates:

@@ -1,0 +1,73 @@
+# det_array layout notes
+
+det_array is drawn by `layout/det_array.py` (`make layout`), which places the kit's PCells one at a time and writes `build/layout/det_array.gds` and `doc/det_array_layout.png`. Every device of the three detectors sits in one two-row strip about a horizontal axis. Each block repeats its top-row pattern in the bottom row with the main detector (A) and the full-scale replica (C) exchanged, so A and C are mirror images about the axis and their routes are alike. The zero replica (B) takes the columns that map onto themselves.
+
+Each row ends in a dummy unit at both sides, tied to vss (vdd in the PMOS block). Substrate taps close the NMOS rows, and well taps close the PMOS rows inside one NWell. Every unit brings its pins to its upper edge, on Metal1 for the near terminal and on Metal3 for the far one, and the pins drop to Metal2 tracks in a channel above the top row and a mirrored channel below the bottom row. A net found in both channels is joined by one Metal4 link, and each capacitor plate reaches its track through a Metal4 drop. A's capacitors are placed above the strip and C's below it in the same columns, and B's capacitors and the two line capacitors take the last three columns.
+
+## 1 Placement
+
+The blocks are placed from left to right in the order of the table. The pattern gives the top row, and the unit count a detector follows from it.
+
+| Block | Device | Units a detector | Unit | Top row |
+|---|---|---|---|---|
+| Rb | rppd | 2 in series | w = 1 um, l = 13.5 um | ABC |
+| NMOS | sg13_lv_nmos | 4 in parallel | w = 10 um, l = 1 um, ng = 2 | ABCCBA |
+| Rs | rppd | 4 in series | w = 2 um, l = 19.25 um | ABCCBA |
+| Rf | rppd | 4 in series | w = 1 um, l = 9.5 um | ABCCBA |
+| Rl | rppd | 4 in series | w = 2 um, l = 13.6 um | ABCCBA |
+| PMOS | sg13_lv_pmos | 2 in parallel | w = 6 um, l = 2 um, ng = 1 | ABC |
+
+The sizes are the constants at the top of the script. A MOS unit must keep the schematic's finger width, so the unit count of a MOS block must divide its `ng`, and the script stops otherwise (entry 3.1).
+
+## 2 Results
+
+The figures below are from `signoff run signoff/det_array.toml` on 2026-12-23 (SIGNOFF PASS, 39 s of wall time on this machine, 1 min 59 s of CPU).
+
+| Item | Figure |
+|---|---|
+| Area | 196.4 um by 151.3 um, 29,723 um2 |
+| DRC, kit deck | no violation |
+| LVS | 32 devices and 9 ports match |
+| Wiring capacitance, whole cell | 749 fF |
+| Gate wiring, main and full-scale | 31.3 fF and 31.8 fF |
+| Drain wiring, main and full-scale | 43.2 fF and 42.8 fF |
+| Gate wiring, zero replica | 64.6 fF |
+| Planted fault (lost gate stub on one main NMOS unit) | caught by lvs |
+
+The gate and drain figures are summed from the coupling capacitors of `build/signoff/det_array/netlists/det_array.spice`. The zero replica's gate carries twice the wiring of the others, because its coupling capacitor sits in the last column, far from its Rb and NMOS units.
+
+The match testbench (`benches/det_array.sp`) holds `vg` at 0.6 V and `vp` at 0.37 V through 10 kohm and compares the main output with the zero replica's at no input and with the full-scale replica's at 0.4 Vp on both inputs behind 50 ohm. Its limit of 2 mV is a quarter of the 8 mV window of the anchor rows. The table gives the extracted figures of the same run.
+
+| Corner | Main less zero replica, no input | Main less full-scale replica, 0.4 Vp | Main output, no input | Main output, 0.4 Vp |
+|---|---|---|---|---|
+| tt | -0.0002 mV | -0.0077 mV | 0.857 V | 0.664 V |
+| ss_cold | -0.0002 mV | 0.0094 mV | 0.759 V | 0.234 V |
+| ff_hot | -0.0003 mV | -0.0030 mV | 0.894 V | 0.757 V |
+
+The lines are held at their typical-corner levels at every corner, so at ss_cold and ff_hot the outputs sit away from the anchors the loops would set.
+
+## 3 Failures met
+
+### 3.1 PMOS fingers narrower than the schematic's
+
+Symptom: with the PMOS split into four units of one 3 um finger a detector, the extracted main output at no input read 0.8614 V at tt against 0.8562 V on the schematic, and the full-scale match was -0.30 mV at tt and 1.15 mV at ss_cold (`signoff sim signoff/det_array.toml match --corner tt`, with and without `--schematic`, and `signoff run signoff/det_array.toml`, 2026-12-23).
+
+Cause: the schematic's load is `w = 12u ng = 2`, with 6 um fingers, and the kit's PMOS model does not scale a finger's current with its width alone.
+
+Fix: the PMOS block uses two units of one 6 um finger a detector (ABC over CBA). The idle output then read 0.8565 V at tt, and the full-scale match fell to 0.008 mV.
+
+### 3.2 Drawn array rectifies less than the schematic
+
+Symptom: at tt and 0.4 Vp the extracted main output reads 0.664 V against 0.655 V on the schematic, while the idle outputs agree within 0.3 mV (same runs as 3.1).
+
+Cause: not separated. The candidates are the NMOS simulated finger by finger in RF mode, with more gate capacitance, and about 30 fF of wiring on each gate and 40 fF on each drain.
+
+Fix: none in det_array. All three detectors move alike, so the loops still calibrate the replicas, but the readback curve is taken from the schematic. The core has not been run with the drawn array.
+
+### 3.3 Matched figures taken for a missing prefix
+
+Symptom: the first run with two-unit PMOS loads failed the match row with "match_mv is 0.0094 against at most 2 mV, so it seems not to be printed in mV" (`signoff run signoff/det_array.toml`, 2026-12-23).
+
+Cause: the matched detectors differ by microvolts, which signoff reads as a figure printed without its prefix.
+
+Fix: the bench lists `match_mv` under `as_printed`.
