@@ -93,17 +93,23 @@ def square(cell, name, x, y, size):
     box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def via(cell, x, y, low, high):
+def via(cell, x, y, low, high, bare=()):
     # stack from metal index low to high, 0.4 um pads keep the area rule
     for level in range(low, high):
         if VIAS[level] == "TopVia1":
             square(cell, "TopVia1", x, y, 0.42)
             square(cell, "Metal5", x, y, 0.62)
             square(cell, "TopMetal1", x, y, 1.64)
-        else:
-            square(cell, VIAS[level], x, y, 0.19)
-            square(cell, METALS[level], x, y, 0.4)
-            square(cell, METALS[level + 1], x, y, 0.4)
+            continue
+        square(cell, VIAS[level], x, y, 0.19)
+        for metal in METALS[level:level + 2]:
+            if metal not in bare:
+                square(cell, metal, x, y, 0.4)
+
+
+def track_via(cell, x, y, low, high):
+    # the track itself encloses the cut, and pads there would leave notches
+    via(cell, x, y, low, high, bare=("Metal2",))
 
 
 def vline(cell, name, x, y0, y1, width):
@@ -337,12 +343,13 @@ for plate in cap_plates:
 m4_used = []
 
 
-def free_x(preferred, low, high):
+def free_x(preferred, low, high, away=None):
     candidates = sorted((round(low + step * 0.05, 3) for step in range(int((high - low) / 0.05) + 1)),
                         key=lambda c: abs(c - preferred))
     for candidate in candidates:
-        if all(abs(candidate - s) >= CLEAR for s in m3_stubs) and \
-                all(abs(candidate - s) >= 0.9 for s in m4_used):
+        if all(abs(candidate - s) > CLEAR - 1e-6 for s in m3_stubs) and \
+                all(abs(candidate - s) > 0.9 - 1e-6 for s in m4_used) and \
+                (away is None or abs(candidate - away) > 1.6 - 1e-6):
             m4_used.append(candidate)
             return candidate
     raise RuntimeError("no free column near %.2f" % preferred)
@@ -358,8 +365,9 @@ tab_columns = {}
 for name, side, left, w, l, top_net, bottom_net in cap_plates:
     key = (round(left, 3), w)
     if key not in tab_columns:
-        tab_columns[key] = (free_x(left + 0.3 * w, left + 1.0, left + w / 2 - 1.5),
-                            free_x(left + 0.7 * w, left + w / 2 + 1.5, left + w - 1.4))
+        bottom_column = free_x(left + 0.3 * w, left + 1.0, left + w - 1.0)
+        top_column = free_x(left + 0.7 * w, left + 1.4, left + w - 1.4, away=bottom_column)
+        tab_columns[key] = (bottom_column, top_column)
     tab_columns[(name, side)] = tab_columns[key]
 
 #----------------------------------------------------------------------
@@ -431,15 +439,15 @@ for side in (1, -1):
         y = tracks[(side, net)]
         vline(top, metal, x0, min(y0, y), max(y0, y), 0.2)
         if metal == "Metal1":
-            via(top, x0, y, 0, 1)
+            track_via(top, x0, y, 0, 1)
         else:
-            via(top, x0, y, 1, 2)
+            track_via(top, x0, y, 1, 2)
 
 for net, column in links.items():
     y_top, y_bottom = tracks[(1, net)], tracks[(-1, net)]
     vline(top, "Metal4", column, y_bottom, y_top, 0.3)
-    via(top, column, y_top, 1, 3)
-    via(top, column, y_bottom, 1, 3)
+    track_via(top, column, y_top, 1, 3)
+    track_via(top, column, y_bottom, 1, 3)
 
 cap_base = max(channel_top.values()) + CAP_GAP
 labels = []
@@ -456,7 +464,7 @@ for name, side, left, w, l, top_net, bottom_net in cap_plates:
     via(top, bottom_column, y_tab, 3, 4)
     y_track = tracks[(side, bottom_net)]
     vline(top, "Metal4", bottom_column, min(y_tab, y_track), max(y_tab, y_track), 0.3)
-    via(top, bottom_column, y_track, 1, 3)
+    track_via(top, bottom_column, y_track, 1, 3)
 
     # top plate strap past the Metal5 edge
     plate_edge = y_low + 0.55 if side == 1 else y_low + l - 0.55
@@ -466,7 +474,7 @@ for name, side, left, w, l, top_net, bottom_net in cap_plates:
         via(top, top_column, y_tab, 3, 5)
         y_track = tracks[(side, top_net)]
         vline(top, "Metal4", top_column, min(y_tab, y_track), max(y_tab, y_track), 0.3)
-        via(top, top_column, y_track, 1, 3)
+        track_via(top, top_column, y_track, 1, 3)
     if top_net in PORTS:
         labels.append(("TopMetal1", PORTS[top_net], left + w / 2, y_low + l / 2))
 

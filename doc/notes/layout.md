@@ -17,21 +17,21 @@ The blocks are placed from left to right in the order of the table. The pattern 
 | Rl | rppd | 4 in series | w = 2 um, l = 13.6 um | ABCCBA |
 | PMOS | sg13_lv_pmos | 2 in parallel | w = 6 um, l = 2 um, ng = 1 | ABC |
 
-The sizes are the constants at the top of the script. A MOS unit must keep the schematic's finger width, so the unit count of a MOS block must divide its `ng`, and the script stops otherwise (entry 3.1).
+The sizes are the constants at the top of the script. A MOS unit must keep the schematic's finger width, so the unit count of a MOS block must divide its `ng`, and the script stops otherwise (entry 3.1). A trial with Rs at 60 um, Rl at 1.5 um by 40 um and the PMOS at 16 um by 1.5 um with `ng = 4` in four units, changed only in that table and in a scratch copy of the schematic, passed DRC and LVS (`signoff run signoff/det_array.toml --only drc,lvs,pex`, 2026-12-23).
 
 ## 2 Results
 
-The figures below are from `signoff run signoff/det_array.toml` on 2026-12-23 (SIGNOFF PASS, 39 s of wall time on this machine, 1 min 59 s of CPU).
+The figures below are from `signoff run signoff/det_array.toml` on 2026-12-23 (SIGNOFF PASS, 38 s of wall time on this machine, 1 min 54 s of CPU).
 
 | Item | Figure |
 |---|---|
 | Area | 196.4 um by 151.3 um, 29,723 um2 |
 | DRC, kit deck | no violation |
 | LVS | 32 devices and 9 ports match |
-| Wiring capacitance, whole cell | 749 fF |
-| Gate wiring, main and full-scale | 31.3 fF and 31.8 fF |
-| Drain wiring, main and full-scale | 43.2 fF and 42.8 fF |
-| Gate wiring, zero replica | 64.6 fF |
+| Wiring capacitance, whole cell | 746 fF |
+| Gate wiring, main and full-scale | 31.2 fF and 31.7 fF |
+| Drain wiring, main and full-scale | 42.8 fF and 42.6 fF |
+| Gate wiring, zero replica | 64.3 fF |
 | Planted fault (lost gate stub on one main NMOS unit) | caught by lvs |
 
 The gate and drain figures are summed from the coupling capacitors of `build/signoff/det_array/netlists/det_array.spice`. The zero replica's gate carries twice the wiring of the others, because its coupling capacitor sits in the last column, far from its Rb and NMOS units.
@@ -40,9 +40,9 @@ The match testbench (`benches/det_array.sp`) holds `vg` at 0.6 V and `vp` at 0.3
 
 | Corner | Main less zero replica, no input | Main less full-scale replica, 0.4 Vp | Main output, no input | Main output, 0.4 Vp |
 |---|---|---|---|---|
-| tt | -0.0002 mV | -0.0077 mV | 0.857 V | 0.664 V |
-| ss_cold | -0.0002 mV | 0.0094 mV | 0.759 V | 0.234 V |
-| ff_hot | -0.0003 mV | -0.0030 mV | 0.894 V | 0.757 V |
+| tt | -0.0002 mV | -0.0052 mV | 0.857 V | 0.664 V |
+| ss_cold | -0.0002 mV | -0.0488 mV | 0.759 V | 0.233 V |
+| ff_hot | -0.0003 mV | -0.0018 mV | 0.894 V | 0.757 V |
 
 The lines are held at their typical-corner levels at every corner, so at ss_cold and ff_hot the outputs sit away from the anchors the loops would set.
 
@@ -64,7 +64,15 @@ Cause: not separated. The candidates are the NMOS simulated finger by finger in 
 
 Fix: none in det_array. All three detectors move alike, so the loops still calibrate the replicas, but the readback curve is taken from the schematic. The core has not been run with the drawn array.
 
-### 3.3 Matched figures taken for a missing prefix
+### 3.3 Metal2 notches between close stubs
+
+Symptom: the trial with Rl 1.5 um wide (section 1) gave 8 errors of M2.b (0.21 um) on the vss tracks (`signoff run signoff/det_array.toml --only drc,lvs,pex`, 2026-12-23).
+
+Cause: the near and far stubs of a dummy resistor land on the same track 0.6 um apart, and their 0.4 um Metal2 pads left a 0.2 um notch along the track.
+
+Fix: vias that land on a track take no Metal2 pad, because the 0.3 um track encloses the cut.
+
+### 3.4 Matched figures taken for a missing prefix
 
 Symptom: the first run with two-unit PMOS loads failed the match row with "match_mv is 0.0094 against at most 2 mV, so it seems not to be printed in mV" (`signoff run signoff/det_array.toml`, 2026-12-23).
 
