@@ -2,16 +2,18 @@
 # Makefile    build, main job and checks
 #======================================================================
 
-SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VENV    := build/venv
+SIGNOFF    ?= signoff
+PYTHON_EXE ?= python3
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV       := build/venv
 
 # The benches' post scripts call python3, so the environment's bin
 # leads the path once it exists.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-PYTHON  ?= python3
+PYTHON     ?= python3
 
-.PHONY: all sweep test unit signoff curve crossings venv clean
+.PHONY: all sweep test unit signoff curve crossings layout venv clean
 
 all: sweep
 
@@ -56,15 +58,22 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 #----------------------------------------------------------------------
+# Layout of det_array
+#----------------------------------------------------------------------
+
+layout:
+	$(KLAYOUT) layout/det_array.py
+
+#----------------------------------------------------------------------
 # Whole check
 #----------------------------------------------------------------------
 
-test: venv rtl unit logic signoff
+test: venv rtl unit logic layout signoff
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
