@@ -13,7 +13,7 @@ VENV       := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON     ?= python3
 
-.PHONY: all sweep test unit signoff curve crossings layout venv clean
+.PHONY: all sweep test unit signoff curve crossings layout extract venv clean
 
 all: sweep
 
@@ -23,7 +23,7 @@ include rtl/rtl.mk
 # Main job: typical-corner sweep and readback
 #----------------------------------------------------------------------
 
-sweep: venv rtl
+sweep: venv rtl extract
 	$(SIGNOFF) sim signoff/moudet.toml sweep --corner tt --samples 0
 	$(PYTHON) -m moudet.report build/signoff/moudet.sim.sweep/spec/sweep/tt
 
@@ -31,7 +31,7 @@ sweep: venv rtl
 # Readback curve, regenerated from a fine typical-corner sweep
 #----------------------------------------------------------------------
 
-curve: venv rtl
+curve: venv rtl extract
 	$(SIGNOFF) sim benches/curve.toml curve --corner tt --samples 0
 	$(PYTHON) -m moudet.make_curve build/signoff/curve.sim.curve/spec/curve/tt/sweep_points.txt -o moudet/data/readback_tt.csv
 
@@ -64,16 +64,20 @@ $(VENV)/installed: pyproject.toml
 layout:
 	$(KLAYOUT) layout/det_array.py
 
+extract: layout
+	$(SIGNOFF) extract signoff/det_array.toml det_array
+	$(PYTHON) layout/merge_fingers.py build/extracted/det_array.spice -o build/extracted/det_array_merged.spice
+
 #----------------------------------------------------------------------
 # Whole check
 #----------------------------------------------------------------------
 
-test: venv rtl unit logic layout signoff
+test: venv rtl unit logic extract signoff
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl layout
+signoff: venv rtl extract
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

@@ -23,7 +23,8 @@ COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Statu
 def run_one(bench, corner, out):
     folder = out / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--schematic",
+               "--out", str(folder)]
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / "sim.log").write_text(done.stdout + done.stderr)
     return done.returncode
@@ -78,7 +79,7 @@ def write_record(benches, corners, out, stamp):
         "which writes this page.",
         "",
         f"Every figure below comes from {stamp}, on the schematic, with no mismatch. "
-        "The run of bench B at corner C is `signoff sim benches/crossings.toml B --corner C --samples 0`, "
+        "The run of bench B at corner C is `signoff sim benches/crossings.toml B --corner C --samples 0 --schematic`, "
         "kept in `build/crossings/B/C`.",
         "",
         "## 1 Corners",
