@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sweep test unit signoff curve clean
+.PHONY: all sweep test unit signoff curve mismatch clean
 
 all: sweep
 
@@ -27,6 +27,13 @@ sweep: rtl
 curve: rtl
 	$(SIGNOFF) sim benches/curve.toml curve --corner tt --samples 0
 	$(PYTHON) -m moudet.make_curve build/signoff/curve.sim.curve/spec/curve/tt/sweep_points.txt -o moudet/data/readback_tt.csv
+
+#----------------------------------------------------------------------
+# Anchor mismatch table, one perturbed device a run
+#----------------------------------------------------------------------
+
+mismatch:
+	$(PYTHON) doc/notes/mismatch.py
 
 #----------------------------------------------------------------------
 # Whole check
