@@ -13,14 +13,14 @@ XRb   gate vg   vss rppd w=1u l=27u            $ 7 kohm, line pole above 30 MHz 
 
 * rectifying device
 XMn   drain gate src vss sg13_lv_nmos w=40u l=1u ng=8 rfmode=1 $ W.L = 40 um2 for matching, about 25 uA near threshold
-XRs   src  vss  vss rppd w=2u l=77u            $ 10 kohm degeneration, loops' coupling near 0.64 by hand estimate
+XRs   src  vss  vss rppd w=6u l=231u           $ 10 kohm degeneration, loops' coupling near 0.64 by hand estimate; 6 um wide for matching
 XCs   src  vss  cap_cmim w=40u l=40u           $ 2.4 pF, at least 9 Cgs so the source holds still at 2.4 GHz
 
 * load
 XMp   load vp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 $ triode trim element, W.L = 24 um2 for matching; with 7 kohm of Rl its VSD exceeds Vov/3 at every corner (open)
-XRl   load drain vss rppd w=2u l=54.4u         $ 7 kohm takes more than half the drop at tt; leaves the PMOS
+XRl   load drain vss rppd w=4u l=108.8u        $ 7 kohm takes more than half the drop at tt; leaves the PMOS
 *                                               a share at ss_cold, where 9 kohm left it almost none and the
-*                                               full-scale loop without gain
+*                                               full-scale loop without gain; 4 um wide for matching
 XCd   drain vss cap_cmim w=8u l=8u             $ 0.1 pF first RF roll-off at the drain
 
 * output low-pass
