@@ -51,3 +51,26 @@ Attempts, each run on 2026-12-23 with `signoff sim` on copies of the core in a s
 3. Rl at 7 kohm with the original driver: `vp` sits at 0.24 V at ss_cold, and the step covered 4.8 mV there, but ff_hot rang at 3.3 MHz with about 25% overshoot at 6.9 pF. At 12 pF the ff_hot step settles with a single dip, and ss_cold covers 4.6 mV in 1.5 us. At 14 pF ss_cold covered 4.4 mV.
 
 Fix: Rl is 7 kohm and the vp driver's compensation is 12 pF; the driver is unchanged. The readback curve was regenerated with `make curve`'s run. The sweep then read 9.7% at ff_hot and 7.5% at ss_cold (`signoff sim`, sweep bench, 2026-12-23). The load and crest margins became worse, because the PMOS now takes a larger share of the load and the loops settle at a higher `vg` (0.61 V against 0.57 V at tt): in the op testbench the load's Vov less 3 VSD is -0.23 V at tt, -0.07 V at ss_cold and -0.46 V at ff_hot, and the crest margin is 26 mV at tt and -43 mV at ff_hot against 50 mV. Both stay on the pending list with entry 7. The loops now meet 55 degrees at every corner (the loops testbench's notes give the figures), which the earlier load could not show at all.
+
+## 10 Anchor mismatch without margin
+
+Symptom: the locked 20-sample run of the sweep testbench read 7.49 mV (zero anchor) and 7.74 mV (full-scale anchor) as mean plus 3 sigma against 8 mV, with a sigma of 2.19 mV at both (signoff run of c416013, README section 1).
+
+Cause: the anchor mismatch budget (`make mismatch`, table in the notes on anchor mismatch, runs of 2026-12-23 at tt) sums to 1.87 mV and 2.34 mV. The largest single term is the PMOS mirror of each loop amplifier, 1.25 mV, because the mirror runs in weak inversion with W/L = 8 and its gm is 2.3 times that of the long input pair. The input pair gives 0.68 mV. In the full-scale anchor, Rs (0.73 and 0.75 mV), the detector NMOS (0.65 mV each), the load PMOS threshold and mobility (0.44 to 0.47 mV each) and Rl (0.47 mV each) of the main detector and the full-scale replica follow. The PMOS mobility term is mostly the kit's length spread of 2 nm, which area does not reduce.
+
+Attempts, each run on 2026-12-23 with `signoff sim` at ff_hot, or with plain ngspice copies of its steps deck in a scratch folder, with W/L and resistance held:
+
+| Sizes changed | Full-scale step overshoot at ff_hot | Estimated sigma, zero and full-scale (mV) |
+|---|---|---|
+| none (README section 1) | 4.8% | 1.87, 2.34 |
+| NMOS 56/1.4, PMOS 16.8/2.8, Rs and Rl 4 um wide, amplifier pair 6/24 and mirror 28/3.5 | both loops oscillate near 2.5 MHz | 1.11, 1.42 |
+| the same with the amplifier pair 4/16 and Rs 6 um wide | 43.6% | 1.24, 1.47 |
+| NMOS 56/1.4, PMOS 16.8/2.8, Rs 6 um and Rl 4 um wide, amplifiers unchanged | 38.6% | |
+| the same with the PMOS unchanged | 31.9% | |
+| the same with the NMOS unchanged and the PMOS 16.8/2.8 | 10.2% | |
+| Rs 6 um and Rl 4 um wide alone | 5.5% | 1.71, 2.03 |
+| Rs 6 um and Rl 4 um wide, mirror 24/3 | 7.2% | 1.44, 1.80 |
+
+The estimates scale the landed sensitivities by the kit's sigma at each size and were not regenerated with the perturbation runs. Every area that lowers the full-scale term also slows the full-scale loop at ff_hot, which is closest to its limits there (61.8 degrees and 4.8%). A larger detector NMOS lowers the gate's share of the tone and moves the loop's operating point, a larger load PMOS loads the `vp` line, and a larger mirror lowers the amplifier's mirror pole, which sits near 2 to 4 times the crossover.
+
+Fix, partial: Rs is 6 um wide and Rl 4 um wide at their old resistance, which leaves the loops as they were (5.5% overshoot at ff_hot) and takes the estimate to 1.71 mV and 2.03 mV. The full-scale anchor still has about 2 mV of sigma, 6.1 mV at 3 sigma plus its mean, against a target of 1.8 mV. The remaining terms need more phase margin in the full-scale loop, which the revision of its load and driver must provide. Neither the loops testbench at ff_hot nor a new 20-sample draw was run on these sizes.
