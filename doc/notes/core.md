@@ -63,14 +63,14 @@ Attempts, each run on 2026-12-23 with `signoff sim` at ff_hot, or with plain ngs
 | Sizes changed | Full-scale step overshoot at ff_hot | Estimated sigma, zero and full-scale (mV) |
 |---|---|---|
 | none (README section 1) | 4.8% | 1.87, 2.34 |
-| NMOS 56/1.4, PMOS 16.8/2.8, Rs and Rl 4 um wide, amplifier pair 6/24 and mirror 28/3.5 | both loops oscillate near 2.5 MHz | 1.11, 1.42 |
+| NMOS 56/1.4, PMOS 16.8/2.8, Rs and Rl 4 um wide, amplifier pair 6/24 and mirror 28/3.5 | both loops oscillate near 2.5 MHz | 1.13, 1.42 |
 | the same with the amplifier pair 4/16 and Rs 6 um wide | 43.6% | 1.24, 1.47 |
 | NMOS 56/1.4, PMOS 16.8/2.8, Rs 6 um and Rl 4 um wide, amplifiers unchanged | 38.6% | |
 | the same with the PMOS unchanged | 31.9% | |
 | the same with the NMOS unchanged and the PMOS 16.8/2.8 | 10.2% | |
-| Rs 6 um and Rl 4 um wide alone | 5.5% | 1.71, 2.03 |
-| Rs 6 um and Rl 4 um wide, mirror 24/3 | 7.2% | 1.44, 1.80 |
+| Rs 6 um and Rl 4 um wide alone | 5.5% | 1.73, 2.03 |
+| Rs 6 um and Rl 4 um wide, mirror 24/3 | 7.2% | 1.45, 1.79 |
 
 The estimates scale the landed sensitivities by the kit's sigma at each size and were not regenerated with the perturbation runs. Every area that lowers the full-scale term also slows the full-scale loop at ff_hot, which is closest to its limits there (61.8 degrees and 4.8%). A larger detector NMOS lowers the gate's share of the tone and moves the loop's operating point, a larger load PMOS loads the `vp` line, and a larger mirror lowers the amplifier's mirror pole, which sits near 2 to 4 times the crossover.
 
-Fix, partial: Rs is 6 um wide and Rl 4 um wide at their old resistance, which leaves the loops as they were (5.5% overshoot at ff_hot) and takes the estimate to 1.71 mV and 2.03 mV. The full-scale anchor still has about 2 mV of sigma, 6.1 mV at 3 sigma plus its mean, against a target of 1.8 mV. The remaining terms need more phase margin in the full-scale loop, which the revision of its load and driver must provide. Neither the loops testbench at ff_hot nor a new 20-sample draw was run on these sizes.
+Fix, partial: Rs is 6 um wide and Rl 4 um wide at their old resistance, which leaves the loops as they were (5.5% overshoot at ff_hot) and takes the estimate to 1.73 mV and 2.03 mV. The full-scale anchor still has about 2 mV of sigma, 6.1 mV at 3 sigma plus its mean, against a target of 1.8 mV. The remaining terms need more phase margin in the full-scale loop, which the revision of its load and driver must provide. Neither the loops testbench at ff_hot nor a new 20-sample draw was run on these sizes.
