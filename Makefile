@@ -13,7 +13,7 @@ VENV       := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON     ?= python3
 
-.PHONY: all sweep test unit signoff curve crossings layout extract venv clean
+.PHONY: all sweep test unit signoff curve crossings mismatch layout extract venv clean
 
 all: sweep
 
@@ -34,6 +34,13 @@ sweep: venv rtl extract
 curve: venv rtl extract
 	$(SIGNOFF) sim benches/curve.toml curve --corner tt --samples 0
 	$(PYTHON) -m moudet.make_curve build/signoff/curve.sim.curve/spec/curve/tt/sweep_points.txt -o moudet/data/readback_tt.csv
+
+#----------------------------------------------------------------------
+# Anchor mismatch table, one perturbed device a run
+#----------------------------------------------------------------------
+
+mismatch:
+	$(PYTHON) doc/notes/mismatch.py
 
 #----------------------------------------------------------------------
 # Crossing corners, outside CI, recorded in doc/crossings.md
