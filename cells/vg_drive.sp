@@ -25,5 +25,4 @@ XMpp pre   hold_b gate vdd sg13_lv_pmos w=2u l=0.13u
 XMd  vg   gate vdd  vdd sg13_lv_pmos w=64u l=2u ng=8  $ four mirror units, 20 uA at the pre-charge level
 XCc  gate vdd  cap_cmim w=73u l=73u                   $ 8 pF dominant pole, zero-loop crossover near 0.6 MHz at tt
 XMl  vg   vg   vss  vss sg13_lv_nmos w=2u l=2u         $ VGS 0.56 to 0.60 V at 20 uA over corners, close to the detectors' need
-XCw  vg   vss  cparasitic c=40f                       $ line to three detector gates
 .ends vg_drive

@@ -25,5 +25,4 @@ XMpp pre   hold_b gate vdd sg13_lv_pmos w=2u l=0.13u
 XMd  vp   gate vdd  vdd sg13_lv_pmos w=96u l=2u ng=12 $ six mirror units, 30 uA at the pre-charge level
 XCc  gate vdd  cap_cmim w=90u l=90u                   $ 12 pF dominant pole, keeps the ff_hot step from ringing with the 7 kohm Rl
 XRl  vp   vss  vss  rppd w=1u l=37u                   $ 10 kohm, vp near 0.37 V at tt, line pole above 15 MHz
-XCw  vp   vss  cparasitic c=40f                       $ line to three load gates
 .ends vp_drive

@@ -20,9 +20,9 @@ BLOCKS = [
     # name    device   w       l       ng   pattern
     ("rb",    "rppd",  1.0,    27.0,   1,   "ABC"),
     ("mn",    "nmos",  40.0,   1.0,    8,   "ABCCBA"),
-    ("rs",    "rppd",  2.0,    77.0,   1,   "ABCCBA"),
+    ("rs",    "rppd",  6.0,    231.0,   1,   "ABCCBA"),
     ("rf",    "rppd",  1.0,    38.0,   1,   "ABCCBA"),
-    ("rl",    "rppd",  2.0,    54.4,   1,   "ABCCBA"),
+    ("rl",    "rppd",  4.0,    108.8,   1,   "ABCCBA"),
     ("mp",    "pmos",  12.0,   2.0,    2,   "ABC"),
 ]
 
