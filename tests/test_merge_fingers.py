@@ -39,12 +39,10 @@ def test_fingers_merge_with_summed_width_and_junctions(merged):
     assert float(found["ps"]) == pytest.approx(14e-6)
 
 
-def test_floating_island_becomes_its_series_coupling(merged):
-    assert not any("island" in line for line in merged if not line.startswith("*"))
-    caps = {tuple(sorted(line.split()[1:3])): float(line.split()[3]) for line in merged if line.startswith("C")}
-    assert caps[("in", "out")] == pytest.approx(2e-15 * 6e-15 / 8e-15)
-    assert caps[("d", "vss")] == pytest.approx(1e-15)
-    assert len(caps) == 2
+def test_capacitors_and_floating_nets_are_kept(merged):
+    caps = [line for line in merged if line.startswith("C")]
+    assert len(caps) == 3
+    assert "Rfloat0 island 0 1e15" in merged
 
 
 def test_devices_and_resistors_are_kept(merged):

@@ -6,9 +6,9 @@ Failures met while putting the drawn det_array under the core testbenches. Each 
 
 Symptom: the `sweep` testbench on the core took 12 CPU-minutes a run with Magic's extraction of det_array, against 2.7 on the schematic, with the same number of time points (140,063). Alone, det_array's own `match` testbench took 40 s against 2.7 s.
 
-Cause: two parts. Magic writes every drawn finger and every dummy as its own instance, so the three rfmode=1 NMOS ran as 24 non-quasi-static instances and 12 shorted dummies were simulated with them. That alone accounted for less than half of the time: with the fingers merged the `match` testbench still took 21 s. The rest came from 58 nets of metal that touch no device and no port. signoff ties each to ground through 1e15 ohm, and those nodes slowed every solver step about fivefold. Removing every capacitor left the time unchanged, and removing the floating nets alone brought it to 4.7 s.
+Cause: two parts. Magic writes every drawn finger and every dummy as its own instance, so the three rfmode=1 NMOS ran as 24 non-quasi-static instances and 12 shorted dummies were simulated with them. That alone accounted for less than half of the time: with the fingers merged the `match` testbench still took 21 s. The rest came from 58 nets, one for each resistor unit (dummies included), that touch only capacitors, mostly to vss and in proportion to the unit's area, so they are taken to be the rppd bodies. signoff ties each to ground through 1e15 ohm, and those nodes slowed every solver step about fivefold. Removing every capacitor left the time unchanged, and removing the 58 nets alone brought it to 4.7 s.
 
-Fix: `make extract` runs `signoff extract` and then `layout/merge_fingers.py`, and the core configuration simulates that netlist through its `extracted` key. The script merges fingers that share all four nets into one instance with `ng` fingers and the summed width and junction areas, drops instances whose terminals all sit on one net, and removes each floating net by node elimination of its capacitors (C_ij = C_i C_j / sum C), which keeps the coupling it carried. Every other line stays as Magic wrote it. On the first drawn array 555 fF of the 746 fF of wiring remain as capacitors, above the half that signoff requires. The `match` testbench then took 9.6 s, and the core `sweep` 3.4 CPU-minutes a run, 1.26 times the schematic. Its figures moved by at most 0.1 mV against Magic's own netlist (zero anchor 0.60 against 0.58 mV, full-scale anchor 1.59 against 1.67 mV).
+Fix: `make extract` runs `signoff extract` and then `layout/merge_fingers.py`, and the core configuration simulates that netlist through its `extracted` key. The script merges fingers that share all four nets into one instance with `ng` fingers and the summed width and junction areas, which is how the kit's model describes a multi-finger device, and drops instances whose terminals all sit on one net. Every other line stays as Magic wrote it. Node elimination of the body nets was tried first and kept the couplings exactly, but with the wider Rs and Rl it left less than the half of Magic's capacitance that signoff requires (799 of 1624 fF), so the nets are kept and the simulator option `rshunt=1e9` puts 1 Gohm from every node to ground instead. The `match` testbench then took 6.3 s with Magic's own netlist and the same figures to 0.1 uV. With merged fingers and the option, the core `sweep` took 3.4 CPU-minutes a run at tt, 1.26 times the schematic, and its figures moved by at most 0.1 mV against Magic's own netlist (zero anchor 0.60 against 0.58 mV, full-scale anchor 1.59 against 1.67 mV).
 
 ## 2 Operating-point rules on the extracted core
 
