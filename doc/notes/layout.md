@@ -79,3 +79,11 @@ Symptom: the first run with two-unit PMOS loads failed the match row with "match
 Cause: the matched detectors differ by microvolts, which signoff reads as a figure printed without its prefix.
 
 Fix: the bench lists `match_mv` under `as_printed`.
+
+### 3.5 Four layout builds at once
+
+Symptom: four copies of the project ran `make extract` at the same time (2026-12-23), and all four stopped in the kit's PCell library with "No such file or directory" for `sg13g2_pycell_lib/ihp/via_stack_code.py`, which is present. Run one at a time, each copy built without error.
+
+Cause: not found. The kit's PCell library is loaded by every process from the same folder, and the failure appeared only when several processes loaded it together.
+
+Fix: none in the script. `make test` builds the layout once, and builds are run one at a time.
