@@ -38,5 +38,5 @@ Xfull rf_full vg vp out_full vdd vss det_cell
 
 * line decoupling
 XCg   vg vss cap_cmim w=36u l=36u                 $ 2 pF, holds the tones' leak through Rb to about 1 mV on vg
-XCp   vp vss cap_cmim w=18u l=18u                 $ 0.5 pF against drain ripple through Cgd
+XCp   vp vss cap_cmim w=8u l=8u                   $ 0.1 pF against drain ripple through Cgd, small for the vp line pole
 .ends det_array

@@ -23,6 +23,6 @@ XMpp pre   hold_b gate vdd sg13_lv_pmos w=2u l=0.13u
 
 * driver and line
 XMd  vp   gate vdd  vdd sg13_lv_pmos w=96u l=2u ng=12 $ six mirror units, 30 uA at the pre-charge level
-XCc  gate vdd  cap_cmim w=90u l=90u                   $ 12 pF dominant pole, keeps the ff_hot step from ringing with the 7 kohm Rl
+XCc  gate vdd  cap_cmim w=104u l=104u                 $ 16 pF dominant pole, keeps the ff_hot step of the drawn array from ringing
 XRl  vp   vss  vss  rppd w=1u l=37u                   $ 10 kohm, vp near 0.37 V at tt, line pole above 15 MHz
 .ends vp_drive

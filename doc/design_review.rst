@@ -128,3 +128,76 @@ list that CI prints.
        and the reference are in ``vg_drive`` and ``vp_drive``, and the
        controller drives ``hold``.
      - ``startup`` rows at every corner.
+
+3 Findings of the third review
+------------------------------
+
+The landed macro was reviewed again against the specification's full
+ranges and a second mismatch draw, and with its core drawn. The table
+gives each case and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The anchors' mismatch has no margin: 7.5 and 7.7 mV at 3 sigma on
+       the locked draw, 7.9 and 9.0 mV on a second draw, against 8 mV.
+     - high
+     - A contribution table of both anchors (``make mismatch``, the
+       mismatch notes) puts the amplifiers' PMOS mirrors first, then the
+       input pairs, Rs, the detector NMOS and the loads. Rs and Rl were
+       widened at the same resistance. Larger NMOS, load PMOS and mirror
+       areas, which the table needs for a sigma of 1.8 mV, made the
+       full-scale loop ring at ff_hot, so they wait for that loop's
+       revision. The sigma target is not met.
+     - ``zero_anchor_mismatch`` and ``full_anchor_mismatch`` on the
+       extracted core, and the draws recorded in the mismatch notes.
+   * - R3-2
+     - With no mismatch the zero anchor reads -6 to -7 mV at 1.08 V and
+       125 C with slow, typical and fast devices, because ``vg`` spans
+       0.33 to 0.86 V over the ranges and the zero-loop amplifier's output
+       then sits far from its balanced point.
+     - high
+     - Not fixed. The rows hold the systematic part of each anchor to
+       2.5 mV at 1.08 V and 125 C, and stand on the pending list with
+       their figures.
+     - ``zero_anchor_hot_low_supply`` and ``full_anchor_hot_low_supply``,
+       and ``doc/crossings.md``.
+   * - R3-3
+     - The crest and load margins of the full-scale replica are missed,
+       and the full-scale loop's gain spreads with them, so at ff, 1.32 V,
+       -40 C its phase margin and step miss the specification.
+     - high
+     - Not fixed. The rules and the cold, high-supply rows stand on the
+       pending list with their figures.
+     - ``crest_margin`` and ``load_margin`` in
+       ``signoff/operating_point.toml``, and the ``*_cold_high`` rows.
+   * - R3-4
+     - ``make test`` stopped at a missing pytest in a fresh clone, because
+       only ``.ci/run`` built the Python environment.
+     - medium
+     - ``make``, ``make test`` and the other targets build
+       ``build/venv`` themselves, and ``.ci/run`` calls ``make test``.
+     - ``make unit`` run with an empty HOME in a fresh checkout, and CI.
+   * - R3-5
+     - A unit test of the readback generator always skipped.
+     - low
+     - Replaced by tests of the generator on a sweep case, on the square
+       law, and on a garbled file.
+     - ``tests/test_readback.py``.
+   * - R3-6
+     - The drawn array made the core four times slower to simulate, and
+       the full-scale loop rang at ff_hot (16.7% step overshoot).
+     - high
+     - Fingers of the extraction are merged into multi-finger devices and
+       rppd body nets get a 1 Gohm shunt (extraction notes). The vp
+       driver's compensation went to 16 pF and Cp to 0.1 pF (core notes,
+       entry 11).
+     - ``full_step_overshoot`` and ``full_loop_phase_margin`` on the
+       extracted core, and CI's run time in the README.

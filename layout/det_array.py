@@ -33,7 +33,7 @@ CAPS = {
     "cd":    (8.0,   8.0,   "drain",   "vss"),
     "cf":    (18.0,  18.0,  "out",     "vss"),
     "cg":    (36.0,  36.0,  "vg",      "vss"),
-    "cp":    (18.0,  18.0,  "vp",      "vss"),
+    "cp":    (8.0,   8.0,   "vp",      "vss"),
 }
 
 # cap slots from left to right: (above the array, below the array)

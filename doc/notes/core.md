@@ -74,3 +74,20 @@ Attempts, each run on 2026-12-23 with `signoff sim` at ff_hot, or with plain ngs
 The estimates scale the landed sensitivities by the kit's sigma at each size and were not regenerated with the perturbation runs. Every area that lowers the full-scale term also slows the full-scale loop at ff_hot, which is closest to its limits there (61.8 degrees and 4.8%). A larger detector NMOS lowers the gate's share of the tone and moves the loop's operating point, a larger load PMOS loads the `vp` line, and a larger mirror lowers the amplifier's mirror pole, which sits near 2 to 4 times the crossover.
 
 Fix, partial: Rs is 6 um wide and Rl 4 um wide at their old resistance, which leaves the loops as they were (5.5% overshoot at ff_hot) and takes the estimate to 1.73 mV and 2.03 mV. The full-scale anchor still has about 2 mV of sigma, 6.1 mV at 3 sigma plus its mean, against a target of 1.8 mV. The remaining terms need more phase margin in the full-scale loop, which the revision of its load and driver must provide. Neither the loops testbench at ff_hot nor a new 20-sample draw was run on these sizes.
+
+## 11 Full-scale loop ringing on the drawn array
+
+Symptom: with det_array drawn and extracted (Rs 6 um by 231 um, Rl 4 um by 108.8 um), a 5 mV step of the full-scale target overshot by 16.7% at ff_hot and by 31.7% at ff, 1.32 V, -40 C (`steps` testbench, `signoff sim`, 2026-12-23), against 5.5% for the same sizes on the schematic.
+
+Cause: the drawn array adds wiring and body capacitance to the `vp` line and to the replica's drain and load nodes, which lowers the non-dominant poles of the full-scale loop that already set its margin at ff_hot (entry 8). The wider resistors were not the cause: the drawn array with the landed resistor sizes overshot by 13.8% at ff_hot and 27.6% at ff, 1.32 V, -40 C.
+
+Attempts, each a `steps` run at ff_hot and at ff, 1.32 V, -40 C on the drawn array (2026-12-23):
+
+| Change | ff_hot (%) | ff, 1.32 V, -40 C (%) |
+|---|---|---|
+| none | 16.7 | 31.7 |
+| vp driver compensation 12 pF to 16 pF | 3.5 | 17.0 |
+| Cp 0.5 pF to 0.1 pF | 14.2 | 28.4 |
+| both | 1.6 | 14.3 |
+
+Fix: the vp driver's compensation is 16 pF and the `vp` line decoupling Cp is 0.1 pF. The step at ff, 1.32 V, -40 C still overshoots by 14.3%, and that row stays on the pending list.
