@@ -95,8 +95,19 @@ The project needs `signoff`, the sign-off command installed on the machine
 off. SIGNOFF OPEN means every failing item stands on `signoff/pending` with its
 reason, so the design is not finished.
 
+Other targets serve the design work, and their results are committed with the run that made them:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws det_array into `build/layout/det_array.gds` and `doc/det_array_layout.png` |
+| `make extract` | extracts the drawn det_array with `signoff extract` and merges its fingers for the core benches |
+| `make curve` | regenerates the readback table from a fine typical-corner sweep of the extracted core |
+| `make mismatch` | regenerates the anchor mismatch table in `doc/notes/mismatch.md` |
+| `make crossings` | runs the benches at eight corners beyond the locked three and writes `doc/crossings.md` |
+
 The tools used are ngspice with the kit's OSDI models, Icarus Verilog (also
-through ngspice's `d_cosim`), and Python 3.11 with NumPy.
+through ngspice's `d_cosim`), KLayout with its Python module and the kit's PCells,
+Magic and Netgen (through `signoff`), and Python 3.11 with NumPy.
 
 ## 3 Layout of the repository
 
@@ -110,8 +121,9 @@ The table lists where each part lives.
 | `benches/` | ngspice testbenches, one a figure group |
 | `moudet/` | measurement code that the benches' post scripts call, and the readback table |
 | `tests/` | unit tests, test cases and the controller's Icarus testbenches |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table and notes on design failures |
+| `layout/` | the `klayout.db` script that draws det_array, and the finger merge of its extraction |
+| `signoff/` | sign-off configurations (the macro, the drawn det_array, the operating-point rules), locked limits and the pending list |
+| `doc/` | design review table, crossing-corner record, layout picture and notes on design failures |
 
 ## 4 Simulation cost
 
