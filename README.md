@@ -127,4 +127,6 @@ The table lists where each part lives.
 
 ## 4 Simulation cost
 
-A 2.4 GHz tone forces about 60,000 to 85,000 time steps per simulated microsecond. The core (three detectors, both loops, bias generator, lock detector and the idle test mux) costs about 73 s of CPU per simulated microsecond at tt: the sweep testbench (2.8 us) took 3 min 26 s in `signoff sim signoff/moudet.toml sweep --corner tt` on 2026-12-23. The whole macro with the controller and the test buffer costs about 250 s per simulated microsecond: the startup testbench (3.8 us, since cut to 3.0 us) took 16 min at tt in the same way, with the earlier bias generator of 43 devices. Every testbench therefore starts from an enable with the line drivers pre-charged and keeps only the windows its measurement needs.
+A 2.4 GHz tone forces about 60,000 to 85,000 time steps per simulated microsecond. On the schematic the core (three detectors, both loops, bias generator, lock detector and the idle test mux) costs about 60 s of CPU per simulated microsecond at tt, and the whole macro with the controller and the test buffer about 250 s. The drawn det_array costs 1.26 times the schematic once its fingers are merged and its resistor body nets are shunted (the extraction notes give the causes), so the `sweep` testbench takes 3.4 CPU-minutes a run at tt. Every testbench starts from an enable with the line drivers pre-charged and keeps only the windows its measurement needs.
+
+The CPU minutes of each testbench in the recorded CI run are counted by `python3 -m moudet.runtime build/signoff/*` from the run folders (from each deck to the last file its run wrote), and are given in section 1.
