@@ -2,7 +2,7 @@
 
 The locked corners pair slow devices with cold and low supply, and fast devices with hot and high supply. The runs below take each block's benches to the other combinations that the specification's ranges allow, and to the passives at the opposite extreme to the transistors. They are made outside CI by `make crossings`, which writes this page.
 
-Every figure below comes from `make crossings` on 2026-12-23 at commit 492ab4a-dirty, on the schematic, with no mismatch. The run of bench B at corner C is `signoff sim benches/crossings.toml B --corner C --samples 0`, kept in `build/crossings/B/C`.
+Every figure below comes from `make crossings CROSSING_BENCHES="op sweep bias lock testpin buffer"` on 2026-12-23 at commit f6b0620. The run was stopped during its sweep runs to leave the machine to the CI run, so a sweep column that reads "run failed" was not run, and the testpin and buffer testbenches were not reached, on the schematic, with no mismatch. The run of bench B at corner C is `signoff sim benches/crossings.toml B --corner C --samples 0 --schematic`, kept in `build/crossings/B/C`.
 
 ## 1 Corners
 
@@ -19,7 +19,55 @@ The table gives each crossing corner.
 | ss_cold_passives_best | ss | 1.08 | -40 | bcs/bcs |
 | ff_hot_passives_worst | ff | 1.32 | 125 | wcs/wcs |
 
-## 2 bias
+## 2 op
+
+The table gives the rows of the `op` testbench at each corner.
+
+| Row | Limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | sf | fs | ss_cold_passives_best | ff_hot_passives_worst |
+|---|---|---|---|---|---|---|---|---|---|
+| full-scale NMOS, VDS less VDS,sat at the tone's crest | at least 0.05 V | -0.092946 (missed on the schematic) | 0.13713 (met) | 0.14922 (met) | -0.073817 (missed on the schematic) | 0.034921 (missed on the schematic) | 0.032537 (missed on the schematic) | 0.1418 (met) | -0.06141 (missed on the schematic) |
+| full-scale load PMOS, Vov less 3 VSD | at least 0 V | -0.31299 (missed on the schematic) | -0.15169 (missed on the schematic) | -0.1632 (missed on the schematic) | -0.34983 (missed on the schematic) | -0.2311 (missed on the schematic) | -0.22657 (missed on the schematic) | -0.10412 (missed on the schematic) | -0.407 (missed on the schematic) |
+| Cs over 9 times the full-scale NMOS gate capacitance | at least 1 | 4.6008 (met) | 4.4295 (met) | 4.1792 (met) | 4.4895 (met) | 4.6771 (met) | 4.5754 (met) | 4.7177 (met) | 4.3218 (met) |
+| zero-loop amplifier output above its saturation limit | at least 0 V | 0.14386 (met) | 0.10785 (met) | 0.17091 (met) | 0.19908 (met) | 0.17364 (met) | 0.098957 (met) | 0.033221 (met) | 0.2813 (met) |
+| full-scale amplifier output above its saturation limit | at least 0 V | 0.40861 (met) | 0.18778 (met) | 0.20862 (met) | 0.43681 (met) | 0.33902 (met) | 0.27774 (met) | 0.20561 (met) | 0.41839 (met) |
+| zero-loop amplifier output below its mirror's saturation limit | at least 0 V | 0.52038 (met) | 0.16392 (met) | 0.055254 (met) | 0.41254 (met) | 0.29812 (met) | 0.34565 (met) | 0.39452 (met) | 0.17737 (met) |
+| full-scale amplifier output below its mirror's saturation limit | at least 0 V | 0.43679 (met) | 0.2578 (met) | 0.18868 (met) | 0.35716 (met) | 0.31162 (met) | 0.34675 (met) | 0.40181 (met) | 0.21736 (met) |
+
+The bench also printed these figures.
+
+- ss_cold_high: vg_v=0.85881, vp_v=0.44028, crest_margin_v=-0.092946, load_margin_v=-0.31299, cgg_full=5.7961e-14, cs_over_9cgs=4.6008, ota_zero_low_v=0.14386, ota_zero_high_v=0.52038, ota_full_low_v=0.40861, ota_full_high_v=0.43679
+- ss_hot_low: vg_v=0.41892, vp_v=0.27612, crest_margin_v=0.13713, load_margin_v=-0.15169, cgg_full=6.0203e-14, cs_over_9cgs=4.4295, ota_zero_low_v=0.10785, ota_zero_high_v=0.16392, ota_full_low_v=0.18778, ota_full_high_v=0.2578
+- ff_hot_low: vg_v=0.33318, vp_v=0.34894, crest_margin_v=0.14922, load_margin_v=-0.1632, cgg_full=6.3808e-14, cs_over_9cgs=4.1792, ota_zero_low_v=0.17091, ota_zero_high_v=0.055254, ota_full_low_v=0.20862, ota_full_high_v=0.18868
+- ff_cold_high: vg_v=0.75364, vp_v=0.49895, crest_margin_v=-0.073817, load_margin_v=-0.34983, cgg_full=5.9398e-14, cs_over_9cgs=4.4895, ota_zero_low_v=0.19908, ota_zero_high_v=0.41254, ota_full_low_v=0.43681, ota_full_high_v=0.35716
+- sf: vg_v=0.63046, vp_v=0.39351, crest_margin_v=0.034921, load_margin_v=-0.2311, cgg_full=5.7015e-14, cs_over_9cgs=4.6771, ota_zero_low_v=0.17364, ota_zero_high_v=0.29812, ota_full_low_v=0.33902, ota_full_high_v=0.31162
+- fs: vg_v=0.58638, vp_v=0.34137, crest_margin_v=0.032537, load_margin_v=-0.22657, cgg_full=5.8282e-14, cs_over_9cgs=4.5754, ota_zero_low_v=0.098957, ota_zero_high_v=0.34565, ota_full_low_v=0.27774, ota_full_high_v=0.34675
+- ss_cold_passives_best: vg_v=0.5691, vp_v=0.22367, crest_margin_v=0.1418, load_margin_v=-0.10412, cgg_full=5.6525e-14, cs_over_9cgs=4.7177, ota_zero_low_v=0.033221, ota_zero_high_v=0.39452, ota_full_low_v=0.20561, ota_full_high_v=0.40181
+- ff_hot_passives_worst: vg_v=0.60812, vp_v=0.54842, crest_margin_v=-0.06141, load_margin_v=-0.407, cgg_full=6.1703e-14, cs_over_9cgs=4.3218, ota_zero_low_v=0.2813, ota_zero_high_v=0.17737, ota_full_low_v=0.41839, ota_full_high_v=0.21736
+
+## 3 sweep
+
+The table gives the rows of the `sweep` testbench at each corner.
+
+| Row | Limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | sf | fs | ss_cold_passives_best | ff_hot_passives_worst |
+|---|---|---|---|---|---|---|---|---|---|
+| worst readback error, 0.2 to 0.4 Vp at 2.4 GHz | at most 15 % | 1.3739 (met) | 2.574 (met) | 1.8773 (met) | 3.6837 (met) | 0.64089 (met) | not run | not run | not run |
+| worst readback error, 0.25 to 0.4 Vp | at most 8 % | 1.3739 (met) | 1.9835 (met) | 0.83826 (met) | 2.0159 (met) | 0.2195 (met) | not run | not run | not run |
+| output with no input, less 0.85 V | at least -8, at most 8 mV | 3.634 (met) | -4.223 (met) | -7.098 (met) | 2.99 (met) | 0.712 (met) | not run | not run | not run |
+| output at 0.4 Vp, less 0.65 V | at least -8, at most 8 mV | 1.757 (met) | 0.616 (met) | 2.072 (met) | 1.724 (met) | 1.679 (met) | not run | not run | not run |
+| output with no input, less 0.85 V, at 1.08 V and 125 C | at least -2.5, at most 2.5 mV | -4.223 (missed on the schematic) | -4.223 (missed on the schematic) | -7.098 (missed on the schematic) | -7.098 (missed on the schematic) | -5.461 (missed on the schematic) | not run | not run | not run |
+| output at 0.4 Vp, less 0.65 V, at 1.08 V and 125 C | at least -2.5, at most 2.5 mV | 0.616 (met) | 0.616 (met) | 2.072 (met) | 2.072 (met) | 2.847 (missed on the schematic) | not run | not run | not run |
+
+The bench also printed these figures.
+
+- ss_cold_high: out_a000=0.85363, out_a200=0.78443, out_a250=0.75329, out_a300=0.71981, out_a400=0.65176, error_pct=1.3739, error_stretch_pct=1.3739, zero_offset_mv=3.634, full_offset_mv=1.757
+- ss_hot_low: out_a000=0.84578, out_a200=0.78126, out_a250=0.75153, out_a300=0.72003, out_a400=0.65062, error_pct=2.574, error_stretch_pct=1.9835, zero_offset_mv=-4.223, full_offset_mv=0.616
+- ff_hot_low: out_a000=0.8429, out_a200=0.78206, out_a250=0.75333, out_a300=0.72214, out_a400=0.65207, error_pct=1.8773, error_stretch_pct=0.83826, zero_offset_mv=-7.098, full_offset_mv=2.072
+- ff_cold_high: out_a000=0.85299, out_a200=0.78827, out_a250=0.7577, out_a300=0.72449, out_a400=0.65172, error_pct=3.6837, error_stretch_pct=2.0159, zero_offset_mv=2.99, full_offset_mv=1.724
+- sf: out_a000=0.85071, out_a200=0.78494, out_a250=0.75498, out_a300=0.72277, out_a400=0.65168, error_pct=0.64089, error_stretch_pct=0.2195, zero_offset_mv=0.712, full_offset_mv=1.679
+
+These runs were stopped before they wrote a table: fs (build/crossings/sweep/fs/spec/table.md: missing); ss_cold_passives_best (build/crossings/sweep/ss_cold_passives_best/spec/table.md: missing); ff_hot_passives_worst (build/crossings/sweep/ff_hot_passives_worst/spec/table.md: missing).
+
+## 4 bias
 
 The table gives the rows of the `bias` testbench at each corner.
 
@@ -40,7 +88,7 @@ The bench also printed these figures.
 - ss_cold_passives_best: nb_final=0.36835, vdd_final=1.08, unit_now=-3.8711e-06, off_now=2.4428e-11, on_now=4.6011e-06, nb2_final=0.36835, vdd2_final=1.08, nb_settle=1.3813e-07, nb2_settle=5.3397e-08, start_ns=38.129, start_rails_ns=53.397, unit_ua=3.8711, off_na=0.024428, supply_ua=4.6011
 - ff_hot_passives_worst: nb_final=0.21743, vdd_final=1.32, unit_now=-6.397e-06, off_now=3.484e-07, on_now=7.1654e-06, nb2_final=0.21743, vdd2_final=1.32, nb_settle=1.3892e-07, nb2_settle=9.8564e-08, start_ns=38.922, start_rails_ns=98.564, unit_ua=6.397, off_na=348.39, supply_ua=7.1654
 
-## 3 lock
+## 5 lock
 
 The table gives the rows of the `lock` testbench at each corner.
 
