@@ -30,51 +30,80 @@ uW built-in on-chip auto-calibrating RF amplitude detector in 65 nm CMOS"
 
 ## 1 Results
 
-The table is the `spec/table.md` of `signoff run signoff/moudet.toml`, run by `.ci/run` in a fresh clone of commit c416013 on 2026-12-23, on this machine's 8 cores (28 min). Every figure is from the schematic, with estimated wire loads, because det_array is not drawn yet. The rows without a figure (the model and the controller's flow, not built yet), the two design-rule rows of det_array (crest margin missed at tt and ff_hot, load margin at every corner) and the parts not built yet stand on `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS.
+The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit f6b0620, started on 2026-12-23 on this machine's 8 cores, which other simulations shared. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. The `loops` runs of that clone reached signoff's 30-minute run limit on the shared machine, so its loop phase-margin rows gave no figure; the testbench now has a 60-minute limit, and its figures here are those of the CI run of c416013 on the schematic, which the steps below bear out. The macro's table of that clone was not complete when this README was written, so each figure below was read from its run folder. The rows that miss stand on `signoff/pending` with their figures and reasons, together with the model, the controller's flow and the two faults still to be planted, so the run ends in SIGNOFF OPEN, not PASS.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| worst readback error, 0.2 to 0.4 Vp at 2.4 GHz | at most 15 | 9.7221 | % | ff_hot | 0.21271 | 9.7221 | met on the schematic |
-| worst readback error, 0.2 to 0.4 Vp, every mismatch sample | at most 15 | 2.8231 | % | tt sample 3 | 0.35595 | 2.8231 | met on the schematic |
-| worst readback error, 0.25 to 0.4 Vp | at most 8 | 7.3042 | % | ff_hot | 0.13785 | 7.3042 | met on the schematic (stretch) |
-| worst readback error, 0.25 to 0.4 Vp, every mismatch sample | at most 8 | 1.8706 | % | tt sample 12 | 0.35595 | 1.8706 | met on the schematic (stretch) |
-| output with no input, less 0.85 V | at least -8, at most 8 | 1.035 | mV | ss_cold | -0.477 | 1.035 | met on the schematic |
-| output with no input, less 0.85 V, mean and 3 sigma | at least -8, at most 8 | 7.493 | mV | tt, 3sigma of 20 samples | -5.6212 | 7.493 | met on the schematic |
-| output at 0.4 Vp, less 0.65 V | at least -8, at most 8 | 3.075 | mV | ff_hot | 0.926 | 3.075 | met on the schematic |
-| output at 0.4 Vp, less 0.65 V, mean and 3 sigma | at least -8, at most 8 | 7.7427 | mV | tt, 3sigma of 20 samples | -5.3733 | 7.7427 | met on the schematic |
-| zero-input loop at its quiescent point, other loop closed | at least 55 | 89.896 | deg | ff_hot | 89.896 | 95.496 | met on the schematic |
-| full-scale loop at its quiescent point, other loop closed | at least 55 | 61.84 | deg | ff_hot | 61.84 | 91.519 | met on the schematic |
-| 5 mV step of the 0.85 V target, under the tone | at most 10 | 1.0471 | % | ss_cold | 0.067419 | 1.0471 | met on the schematic |
-| 5 mV step of the 0.65 V target, under the tone | at most 10 | 4.792 | % | ff_hot | 0.2794 | 4.792 | met on the schematic |
-| enable to zero-input anchor within 2 mV of final | at most 2 | 1.2906 | us | ff_hot | 0.88921 | 1.2906 | met on the schematic |
-| enable to full-scale anchor within 2 mV of final | at most 2 | 1.3001 | us | ff_hot | 0.90591 | 1.3001 | met on the schematic |
-| test pin against the selected node into 50 pF, 10 us after selection | at most 10 | 0.61629 | mV | ss_cold | 0.49131 | 0.61629 | met on the schematic |
-| the same, every mismatch sample | at most 10 | 3.94 | mV | tt sample 22 | 0.44196 | 3.94 | met on the schematic |
-| test buffer as a follower into 50 pF | at least 55 | 73.694 | deg | ff_hot | 73.694 | 88.461 | met on the schematic |
-| average supply power, loops settled, buffer on | at most 400 | 327.19 | uW | tt | 327.19 | 327.19 | met on the schematic |
-| enable through the logic, settle, read back two amplitudes | at most 15 | 4.4714 | % | tt | 4.4714 | 4.4714 | met on the schematic |
-| the same at every corner | at most 15 | 9.9873 | % | ff_hot | 4.2235 | 9.9873 | met on the schematic |
-| model output against the transistors, 0 to 0.4 Vp | at most 10 |  | mV |  |  |  | not measured |
-| failed checks of the self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| controller outputs that never toggled through d_cosim | at most 0 | 0 |  | tt | 0 | 0 | met |
-| en edge to hold release through d_cosim | at most 600 | 513.27 | ns | tt | 513.27 | 513.27 | met |
-| bias generator from enable to nbias within 2% | at most 200 | 38.856 | ns | tt | 21.679 | 38.856 | met on the schematic |
-| bias generator enabled from the opposite rails | at most 200 | 76.088 | ns | ff_hot | 67.55 | 76.088 | met on the schematic |
-| lock asserts between the idle and the locked replica difference | at least 40, at most 180 | 161.99 | mV | ff_hot | 76.343 | 161.99 | met on the schematic |
-| lock releases above a replica difference of 20 mV | at least 20 | 62.342 | mV | ss_cold | 62.342 | 140.51 | met on the schematic |
-| full-scale NMOS, VDS less VDS,sat at the tone's crest | at least 0.05 | -0.043311 | V | ff_hot | -0.043311 | 0.11887 | missed on the schematic |
-| full-scale load PMOS, Vov less 3 VSD | at least 0 | -0.45807 | V | ff_hot | -0.45807 | -0.067622 | missed on the schematic |
-| Cs over 9 times the full-scale NMOS gate capacitance | at least 1 | 4.3266 |  | ff_hot | 4.3266 | 4.7666 | met on the schematic |
-| zero-loop amplifier output above its saturation limit | at least 0 | 0.02385 | V | ss_cold | 0.02385 | 0.29836 | met on the schematic |
-| full-scale amplifier output above its saturation limit | at least 0 | 0.20641 | V | ss_cold | 0.20641 | 0.4102 | met on the schematic |
-| zero-loop amplifier output below its mirror's saturation limit | at least 0 | 0.16238 | V | ff_hot | 0.16238 | 0.40307 | met on the schematic |
-| full-scale amplifier output below its mirror's saturation limit | at least 0 | 0.22677 | V | ff_hot | 0.22677 | 0.40009 | met on the schematic |
+### 1.1 The macro
 
-Both loop phase-margin rows take the loop gain from a voltage and a current injection on the same tones, because the impedance ratio at each injection point falls to about 2 (the `loops` testbench prints it). The full-scale loop at ff_hot, 61.8 degrees, is the closest to its limit.
+The table gives the binding rows and the main rows of the project's own.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| readback error, 0.2 to 0.4 Vp | at most 15 % | 10.29 % | ff_hot | met, drawn core |
+| the same, 20 mismatch samples | at most 15 % | 3.08 % | tt | met, drawn core |
+| readback error, 0.25 to 0.4 Vp (stretch) | at most 8 % | 7.48 % | ff_hot | met, drawn core |
+| the same, 20 mismatch samples (stretch) | at most 8 % | 1.80 % | tt | met, drawn core |
+| output with no input, less 0.85 V | within 8 mV | 1.28 mV | ss_cold | met, drawn core |
+| the same, mean and 3 sigma of 20 samples | within 8 mV | 4.96 mV | tt | met, drawn core |
+| output at 0.4 Vp, less 0.65 V | within 8 mV | 4.20 mV | ff_hot | met, drawn core |
+| the same, mean and 3 sigma of 20 samples | within 8 mV | 9.10 mV | tt | missed, drawn core (pending) |
+| zero anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | -7.34 mV | ff | missed, drawn core (pending) |
+| full-scale anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 2.10 mV | ff | met, drawn core |
+| 5 mV step of the 0.85 V target | at most 10 % | 0.88 % | ss_cold | met, drawn core |
+| 5 mV step of the 0.65 V target | at most 10 % | 1.61 % | ff_hot | met, drawn core |
+| 5 mV step of the 0.65 V target, ff at 1.32 V, -40 C | at most 10 % | 14.3 % | ff | missed, drawn core (pending; steps run of 2026-12-23) |
+| enable to zero anchor within 2 mV | at most 2 us | 1.46 us | ss_cold | met, drawn core |
+| enable to full-scale anchor within 2 mV | at most 2 us | 1.70 us | ss_cold | met, drawn core |
+| test pin against the selected node, 50 pF | at most 10 mV | 0.62 mV | ss_cold | met |
+| the same, 30 mismatch samples | at most 10 mV | 3.93 mV | tt | met |
+| test buffer as a follower into 50 pF | at least 55 deg | 73.7 deg | ff_hot | met |
+| supply power, buffer on | at most 400 uW | 324.7 uW | tt | met, drawn core |
+| enable through the logic, two amplitudes, whole macro | at most 15 % | 10.46 % | ff_hot | met, drawn core (4.88 % at tt) |
+| bias generator start-up from enable and from the rails | at most 200 ns | 75.9 ns | ff_hot | met |
+| nbias unit current | 2.5 to 10 uA | 3.13 to 7.94 uA | | met |
+| lock threshold and release | 40 to 180 mV, at least 20 mV | 76.5 to 162.2, 62.4 mV | | met |
+| controller through d_cosim: outputs toggled, hold release | 0 missing, at most 600 ns | 0, 513 ns | | met |
+
+The loop phase margins on the drawn core were measured by `signoff sim signoff/moudet.toml loops` after this README was written, and are in the closing figures of the CI run that follows this commit.
+
+### 1.2 Drawn against schematic
+
+The table compares the `sweep` figures of the drawn, extracted core (the clone's run) with the schematic (`signoff sim signoff/moudet.toml sweep --corner tt,ss_cold,ff_hot --samples 20 --schematic`, 2026-12-23, same sizes). The schematic's mismatch run was stopped after 9 of its 20 samples to leave the machine to the clone's run, so its mismatch figures rest on those 9 samples.
+
+| Figure | Corner | Schematic | Drawn |
+|---|---|---|---|
+| readback error, 0.2 to 0.4 Vp (%) | tt | 0.49 | 0.47 |
+| | ss_cold | 7.34 | 7.55 |
+| | ff_hot | 10.01 | 10.29 |
+| zero anchor less 0.85 V (mV) | tt | 0.76 | 0.59 |
+| | ss_cold | 1.70 | 1.28 |
+| | ff_hot | -0.56 | -0.66 |
+| full-scale anchor less 0.65 V (mV) | tt | 1.48 | 1.83 |
+| | ss_cold | 0.45 | 0.61 |
+| | ff_hot | 3.13 | 4.20 |
+| zero anchor, mean / sigma / 3-sigma bound (mV) | tt, mismatch | 0.41 / 2.58 / 8.16 (9 samples) | 0.60 / 1.45 / 4.96 (20 samples) |
+| full-scale anchor, mean / sigma / 3-sigma bound (mV) | tt, mismatch | 1.17 / 2.31 / 8.09 (9 samples) | 2.45 / 2.22 / 9.10 (20 samples) |
+| worst readback error of the samples (%) | tt, mismatch | 2.73 (9 samples) | 3.08 (20 samples) |
+
+The drawn array moves the full-scale anchor up by 0.3 to 1.1 mV and leaves the readback error within 0.3 point. Neither draw meets the anchor sigma of 1.8 mV that the mismatch notes aim at.
+
+### 1.3 The drawn array and the operating-point rules
+
+`signoff run signoff/det_array.toml` in the clone ended in SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, capacitance extraction, the match row (main output against each replica with the lines held) met at the three corners, and the planted layout fault caught by LVS. The array is 228.7 um by 228.3 um (52,224 um2). `signoff/operating_point.toml` holds the device-margin rules of the core on the schematic, because an extracted netlist renames the devices that they read. The table gives them (`signoff sim signoff/operating_point.toml op`, 2026-12-23).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| full-scale NMOS, VDS less VDS,sat at the crest | at least 0.05 V | -0.034 V | ff_hot | missed (pending) |
+| full-scale load PMOS, Vov less 3 VSD | at least 0 V | -0.45 V | ff_hot | missed (pending) |
+| Cs over 9 times the NMOS gate capacitance | at least 1 | 4.32 | ff_hot | met |
+| amplifier output windows, four rows | at least 0 V | 0.024 V | ss_cold | met |
+
+The drawn array is shown below (`make layout`). The main detector and the full-scale replica are mirrored about the horizontal axis, and their capacitors sit above and below the strip.
+
+![det_array layout](doc/det_array_layout.png)
+
+### 1.4 CPU time
+
+The whole check is over the 200 CPU-minute target. From single runs on 2026-12-23, a run costs about 3.4 CPU-minutes for `sweep` (25 runs with the samples and the crossing rows), 24 for `loops` (4 runs), 8 for `steps` (4 runs), about 12 to 15 for `startup` and `top` (3 runs each) and 3 for `op`, about 350 CPU-minutes in all, because the drawn core costs 1.26 times the schematic and the crossing rows add a loops and a steps run at ff, 1.32 V, -40 C and two sweeps at 1.08 V, 125 C. `python3 -m moudet.runtime build/signoff/*` counts each testbench's share from the run folders of a run. Halving the loops record waits for the revision of the full-scale loop, whose crossover at ss_cold lies near the lowest injected tone.
 
 ## 2 Use
 
