@@ -30,7 +30,7 @@ uW built-in on-chip auto-calibrating RF amplitude detector in 65 nm CMOS"
 
 ## 1 Results
 
-The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit f6b0620, started on 2026-12-23 on this machine's 8 cores, which other simulations shared. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. The `loops` runs of that clone reached signoff's 30-minute run limit on the shared machine, so its loop phase-margin rows gave no figure; the testbench now has a 60-minute limit, and its figures here are those of the CI run of c416013 on the schematic, which the steps below bear out. The macro's table of that clone was not complete when this README was written, so each figure below was read from its run folder. The rows that miss stand on `signoff/pending` with their figures and reasons, together with the model, the controller's flow and the two faults still to be planted, so the run ends in SIGNOFF OPEN, not PASS.
+The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit f6b0620, started on 2026-12-23 on this machine's 8 cores, which other simulations shared. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. The `loops` runs of that clone reached signoff's 30-minute run limit on the shared machine, so its loop phase-margin rows gave no figure there, and the testbench now has a 60-minute limit. The macro's table of that clone was not complete when this README was written, so each figure below was read from its run folder. The rows that miss stand on `signoff/pending` with their figures and reasons, together with the model, the controller's flow and the two faults still to be planted, so the run ends in SIGNOFF OPEN, not PASS.
 
 ### 1.1 The macro
 
