@@ -91,3 +91,19 @@ Attempts, each a `steps` run at ff_hot and at ff, 1.32 V, -40 C on the drawn arr
 | both | 1.6 | 14.3 |
 
 Fix: the vp driver's compensation is 16 pF and the `vp` line decoupling Cp is 0.1 pF. The step at ff, 1.32 V, -40 C still overshoots by 14.3%, and that row stays on the pending list.
+
+## 12 Load and line drivers over the full ranges (not landed)
+
+Symptom: with no mismatch the zero anchor reads -7.3 mV at ff, 1.08 V, 125 C and -4.8 mV at ss, 1.08 V, 125 C on the drawn core, the crest and load margins of the full-scale replica are missed (op testbench, -0.034 V and -0.45 V at ff_hot), and the full-scale step overshoots 14.3% at ff, 1.32 V, -40 C (CI run of f6b0620, 2026-12-23).
+
+Cause: over the specification's ranges `vg` settles from 0.33 V to 0.86 V and the zero-loop driver's current from 5 uA to 73 uA (op testbench at the crossings, 2026-12-23), so the zero-loop amplifier's output sits up to 0.2 V from its balanced point and its gain of about 30 leaves several millivolts. The load PMOS takes 30 to 50% of the load's drop, so it leaves deep triode and the full-scale loop's gain follows its share.
+
+Attempts on a scratch copy of the schematic (op and a 3.5 us settling transient, at the three corners and four crossings, 2026-12-23), none of which landed:
+
+| Attempt | Result |
+|---|---|
+| vg driver into a diode that is the detector NMOS at 1/2.4 scale with Rs at 2.4 times, with a Miller capacitor and a zero resistor; vp driver as an NMOS sink with a 22 kohm pull-up from vdd; NMOS 120 um by 1 um, Rs 6.2 kohm, PMOS 18 um by 1.5 um, Cd 0.4 pF | driver current 7.6 to 22 uA over the crossings, crest margin 0.064 to 0.23 V and load margin -0.04 to 0.001 V at the crossings that locked, but ss_cold did not lock (`vg` near 0.08 V, zero replica at 1.06 V) |
+| the same with the driver sizes revised | locked at ss_cold, but still 4.5 mV from its zero target 3.5 us after enable, against 2 us for settling |
+| earlier revisions of the vp driver and Rl (entries 8, 9 and 11) | the ff, 1.32 V, -40 C step stays above 10% |
+
+The rows stand on the pending list with these figures.
