@@ -102,7 +102,7 @@ Attempts on a scratch copy of the schematic (op and a 3.5 us settling transient,
 
 | Attempt | Result |
 |---|---|
-| vg driver into a diode that is the detector NMOS at 1/2.4 scale with Rs at 2.4 times, with a Miller capacitor and a zero resistor; vp driver as an NMOS sink with a 22 kohm pull-up from vdd; NMOS 120 um by 1 um, Rs 6.2 kohm, PMOS 18 um by 1.5 um, Cd 0.4 pF | driver current 7.6 to 22 uA over the crossings, crest margin 0.064 to 0.23 V and load margin -0.04 to 0.001 V at the crossings that locked, but ss_cold did not lock (`vg` near 0.08 V, zero replica at 1.06 V) |
+| vg driver into a diode that is the detector NMOS at 1/2.4 scale with Rs at 2.4 times, with a Miller capacitor and a zero resistor; vp driver as an NMOS sink with a 22 kohm pull-up from vdd; NMOS 120 um by 1 um, Rs 6.2 kohm, PMOS 18 um by 1.5 um, Cd 0.4 pF | driver current 7.6 to 22 uA over the crossings, crest margin 0.064 to 0.23 V but load margin -0.28 to 0.001 V where it locked, but ss_cold did not lock (`vg` near 0.08 V, zero replica at 1.06 V) |
 | the same with the driver sizes revised | locked at ss_cold, but still 4.5 mV from its zero target 3.5 us after enable, against 2 us for settling |
 | earlier revisions of the vp driver and Rl (entries 8, 9 and 11) | the ff, 1.32 V, -40 C step stays above 10% |
 
