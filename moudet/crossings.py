@@ -6,6 +6,7 @@ import argparse
 import datetime
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -114,7 +115,7 @@ def write_record(benches, corners, out, stamp):
             for name, *_ in corners:
                 table = tables[name]
                 if isinstance(table, MeasureError):
-                    cells.append("run failed")
+                    cells.append("no table")
                 elif about in table:
                     cells.append(cell(table[about]))
                 else:
@@ -137,7 +138,6 @@ def write_record(benches, corners, out, stamp):
 #----------------------------------------------------------------------
 
 def read_corners():
-    import tomllib
     config = tomllib.loads(Path(CONFIG).read_text())
     corners = []
     for entry in config["corner"]:

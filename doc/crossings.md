@@ -2,7 +2,7 @@
 
 The locked corners pair slow devices with cold and low supply, and fast devices with hot and high supply. The runs below take each block's benches to the other combinations that the specification's ranges allow, and to the passives at the opposite extreme to the transistors. They are made outside CI by `make crossings`, which writes this page.
 
-Every figure below comes from `make crossings CROSSING_BENCHES="op sweep bias lock testpin buffer"` on 2026-12-23 at commit f6b0620. The run was stopped during its sweep runs to leave the machine to the CI run, so a sweep column that reads "run failed" was not run, and the testpin and buffer testbenches were not reached, on the schematic, with no mismatch. The run of bench B at corner C is `signoff sim benches/crossings.toml B --corner C --samples 0 --schematic`, kept in `build/crossings/B/C`.
+Every figure below comes from `make crossings CROSSING_BENCHES="op sweep bias lock testpin buffer"` on 2026-12-23 at commit f6b0620. The run was stopped during its sweep runs to leave the machine to the CI run, so a sweep column that reads "no table" was not run, and the testpin and buffer testbenches were not reached, on the schematic, with no mismatch. The run of bench B at corner C is `signoff sim benches/crossings.toml B --corner C --samples 0 --schematic`, kept in `build/crossings/B/C`.
 
 ## 1 Corners
 
@@ -50,12 +50,12 @@ The table gives the rows of the `sweep` testbench at each corner.
 
 | Row | Limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | sf | fs | ss_cold_passives_best | ff_hot_passives_worst |
 |---|---|---|---|---|---|---|---|---|---|
-| worst readback error, 0.2 to 0.4 Vp at 2.4 GHz | at most 15 % | 1.3739 (met) | 2.574 (met) | 1.8773 (met) | 3.6837 (met) | 0.64089 (met) | not run | not run | not run |
-| worst readback error, 0.25 to 0.4 Vp | at most 8 % | 1.3739 (met) | 1.9835 (met) | 0.83826 (met) | 2.0159 (met) | 0.2195 (met) | not run | not run | not run |
-| output with no input, less 0.85 V | at least -8, at most 8 mV | 3.634 (met) | -4.223 (met) | -7.098 (met) | 2.99 (met) | 0.712 (met) | not run | not run | not run |
-| output at 0.4 Vp, less 0.65 V | at least -8, at most 8 mV | 1.757 (met) | 0.616 (met) | 2.072 (met) | 1.724 (met) | 1.679 (met) | not run | not run | not run |
-| output with no input, less 0.85 V, at 1.08 V and 125 C | at least -2.5, at most 2.5 mV | -4.223 (missed on the schematic) | -4.223 (missed on the schematic) | -7.098 (missed on the schematic) | -7.098 (missed on the schematic) | -5.461 (missed on the schematic) | not run | not run | not run |
-| output at 0.4 Vp, less 0.65 V, at 1.08 V and 125 C | at least -2.5, at most 2.5 mV | 0.616 (met) | 0.616 (met) | 2.072 (met) | 2.072 (met) | 2.847 (missed on the schematic) | not run | not run | not run |
+| worst readback error, 0.2 to 0.4 Vp at 2.4 GHz | at most 15 % | 1.3739 (met) | 2.574 (met) | 1.8773 (met) | 3.6837 (met) | 0.64089 (met) | no table | no table | no table |
+| worst readback error, 0.25 to 0.4 Vp | at most 8 % | 1.3739 (met) | 1.9835 (met) | 0.83826 (met) | 2.0159 (met) | 0.2195 (met) | no table | no table | no table |
+| output with no input, less 0.85 V | at least -8, at most 8 mV | 3.634 (met) | -4.223 (met) | -7.098 (met) | 2.99 (met) | 0.712 (met) | no table | no table | no table |
+| output at 0.4 Vp, less 0.65 V | at least -8, at most 8 mV | 1.757 (met) | 0.616 (met) | 2.072 (met) | 1.724 (met) | 1.679 (met) | no table | no table | no table |
+| output with no input, less 0.85 V, at 1.08 V and 125 C | at least -2.5, at most 2.5 mV | -4.223 (missed on the schematic) | -4.223 (missed on the schematic) | -7.098 (missed on the schematic) | -7.098 (missed on the schematic) | -5.461 (missed on the schematic) | no table | no table | no table |
+| output at 0.4 Vp, less 0.65 V, at 1.08 V and 125 C | at least -2.5, at most 2.5 mV | 0.616 (met) | 0.616 (met) | 2.072 (met) | 2.072 (met) | 2.847 (missed on the schematic) | no table | no table | no table |
 
 The bench also printed these figures.
 
@@ -65,7 +65,7 @@ The bench also printed these figures.
 - ff_cold_high: out_a000=0.85299, out_a200=0.78827, out_a250=0.7577, out_a300=0.72449, out_a400=0.65172, error_pct=3.6837, error_stretch_pct=2.0159, zero_offset_mv=2.99, full_offset_mv=1.724
 - sf: out_a000=0.85071, out_a200=0.78494, out_a250=0.75498, out_a300=0.72277, out_a400=0.65168, error_pct=0.64089, error_stretch_pct=0.2195, zero_offset_mv=0.712, full_offset_mv=1.679
 
-These runs were stopped before they wrote a table: fs (build/crossings/sweep/fs/spec/table.md: missing); ss_cold_passives_best (build/crossings/sweep/ss_cold_passives_best/spec/table.md: missing); ff_hot_passives_worst (build/crossings/sweep/ff_hot_passives_worst/spec/table.md: missing).
+These runs wrote no table: fs (build/crossings/sweep/fs/spec/table.md: missing); ss_cold_passives_best (build/crossings/sweep/ss_cold_passives_best/spec/table.md: missing); ff_hot_passives_worst (build/crossings/sweep/ff_hot_passives_worst/spec/table.md: missing).
 
 ## 4 bias
 
