@@ -13,7 +13,7 @@ Venv env 0 pwl(0 0 2.2u 0 2.201u 0.025 2.400u 0.025 2.401u 0.05 2.600u 0.05 2.60
 .save v(out)
 
 .control
-tran 20p 6.2u
+tran 30p 6.2u
 meas tran out_000 avg v(out) from=2.1u to=2.2u
 meas tran out_001 avg v(out) from=2.300u to=2.400u
 meas tran out_002 avg v(out) from=2.500u to=2.600u

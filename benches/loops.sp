@@ -85,13 +85,13 @@ If127  0    jf   sin(0 {ai} {127*fb}  0 0 150)
 .save i(vamp_zero) i(vret_zero) i(vamp_full) i(vret_full)
 
 .control
-* The 20 ps step limit is needed because trapezoidal steps of 0.2 ns
+* The 30 ps step limit is needed because trapezoidal steps of 0.2 ns
 * stall at rf_ref (timestep too small). The record grid stays at 0.2 ns.
-set t_start = 4u
-set t_stop  = 8u
+set t_start = 3u
+set t_stop  = 7u
 
 * voltage injection
-tran 0.2n $t_stop $t_start 20p
+tran 0.2n $t_stop $t_start 30p
 set finished = 0
 if time[length(time)-1] ge $t_stop - 1n
   set finished = 1
@@ -122,7 +122,7 @@ end
 alterparam inject_v=0
 alterparam inject_i=1
 reset
-tran 0.2n $t_stop $t_start 20p
+tran 0.2n $t_stop $t_start 30p
 set finished = 0
 if time[length(time)-1] ge $t_stop - 1n
   set finished = 1

@@ -12,7 +12,7 @@ Venv env 0 pwl(0 0 1.8u 0 1.801u 0.4)
 .save i(Vsup) v(vsup)
 
 .control
-tran 20p 2.2u
+tran 30p 2.2u
 let power = -1e6*v(vsup)*i(Vsup)
 meas tran supply_uw avg power from=2.0u to=2.2u
 .endc

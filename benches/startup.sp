@@ -10,7 +10,7 @@ Venv env 0 0
 .save v(xtop.out_zero) v(xtop.out_full)
 
 .control
-tran 20p 3.0u
+tran 30p 3.0u
 wrdata startup.txt v(xtop.out_zero) v(xtop.out_full)
 echo "en_s 200.05e-9" > startup_times.txt
 echo "end_s 3.0e-6" >> startup_times.txt

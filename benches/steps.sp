@@ -19,7 +19,7 @@ Venv env 0 0
 .control
 let keep = zero_step - 200n
 let stop = full_step + window + 10n
-tran 20p $&stop $&keep 20p
+tran 30p $&stop $&keep 30p
 let run_end = time[length(time)-1]
 
 * levels before and at the end of each window

@@ -13,7 +13,7 @@ Venv env 0 pwl(0 0 2.0u 0 2.001u 0.2 2.2u 0.2 2.201u 0.25 2.4u 0.25 2.401u 0.3 2
 .save v(out)
 
 .control
-tran 20p 2.8u
+tran 30p 2.8u
 
 * each window is 240 tone periods at the end of a step
 meas tran out_a000 avg v(out) from=1.9u to=2.0u

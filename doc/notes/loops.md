@@ -19,7 +19,7 @@ The full-scale loop takes bin 1, because at ss_cold it is the slower loop (it cr
 
 ### 1.2 Record
 
-The record is one fundamental period, from 4 µs to 8 µs, resampled at 0.2 ns. Every tone and the 2.4 GHz carrier repeat exactly over the period, so a settled record closes on itself. A record is written only when the run reached its end, both replica outputs close within 50 µV and both sit within 10 mV of their targets. The closure is printed as `zero_closure_uv` and `full_closure_uv`. The maximum time step is 20 ps, because trapezoidal steps of 0.2 ns stall at `rf_ref`.
+The record is one fundamental period, from 3 µs to 7 µs, resampled at 0.2 ns. Every tone and the 2.4 GHz carrier repeat exactly over the period, so a settled record closes on itself. A record is written only when the run reached its end, both replica outputs close within 50 µV and both sit within 10 mV of their targets. The closure is printed as `zero_closure_uv` and `full_closure_uv`. The maximum time step is 30 ps, because trapezoidal steps of 0.2 ns stall at `rf_ref`.
 
 The table lists the files of a run.
 
@@ -44,7 +44,7 @@ The ratio never reaches 30 over the band, so voltage injection alone cannot be t
 
 ## 2 Step response
 
-The 5 mV steps are applied through the 10 kΩ reference resistors at 2.1 µs (`vref_zero`) and 3.7 µs (`vref_full`), each with a window of 1.5 µs. The record starts at 1.9 µs and keeps the simulator's own time points, with at most 20 ps between them. Each step also kicks the other replica by about 2 mV, which decays with the slow mode of the coupled pair.
+The 5 mV steps are applied through the 10 kΩ reference resistors at 2.1 µs (`vref_zero`) and 3.7 µs (`vref_full`), each with a window of 1.5 µs. The record starts at 1.9 µs and keeps the simulator's own time points, with at most 30 ps between them. Each step also kicks the other replica by about 2 mV, which decays with the slow mode of the coupled pair.
 
 A record is written only when both loops were within 10 mV of their targets before the first step and each output moved by more than 4 mV of its 5 mV step between the 100 ns before its step and the last fifth of its window. An output that has not covered that much is still settling, and its overshoot figure would mean nothing. The moves are printed as `zero_moved_mv` and `full_moved_mv`.
 
@@ -81,12 +81,14 @@ Above its crossover the full-scale loop's phase falls by 25 to 30° an octave fr
 
 ## 5 Simulation cost
 
-The table gives the CPU time of each testbench at tt. The trapezoidal rule at reltol 1e-3 takes steps of 20 ps under the tone, the limit set in both testbenches.
+The table gives the CPU time of each testbench at tt. The trapezoidal rule at reltol 1e-3 takes steps of 20 ps under the tone, the limit first set in both testbenches.
 
 | Testbench | Simulated | CPU time |
 |---|---|---|
 | loops, two transients | 2 × 8 µs | about 19 min |
 | steps | 5.2 µs | about 6 min |
+
+To bring the whole check nearer its CPU budget, the step limit of every core and whole-macro testbench except `op` is now 30 ps, and the loops record starts at 3 µs. Two `loops` runs at tt on the schematic (`signoff sim`, 2026-12-24, run at the same time on a loaded machine) compare the settings. The old one (20 ps, record from 4 µs) took 1161 s and read 94.5° at 0.79 MHz (zero loop) and 94.1° at 0.82 MHz (full-scale loop). The new one took 861 s and read 94.1° at 0.80 MHz and 92.7° at 0.83 MHz, with both records closing within 11 µV. On the sweep at tt the step limit moved the anchors by 4 µV and 55 µV and saved 22% of the CPU time; 40 ps saved nothing more, because the truncation-error control then sets the step.
 
 Gear integration at reltol 1e-4 took steps of about 7.5 ps and cost about 300 s of CPU per simulated microsecond, four times as much.
 
@@ -100,7 +102,7 @@ The first `loops` run at tt was stopped by `signoff sim` after 30 minutes, insid
 
 ### 6.2 Trapezoidal steps stalled at the RF input
 
-With the trapezoidal rule and the 0.2 ns resampling step as the transient's step, both transients stopped with "timestep too small" at `rf_ref`, at 203 ns and 0.24 ns. The transient's step also sets its largest time step. The largest step is now 20 ps, given separately, and the record is still resampled at 0.2 ns.
+With the trapezoidal rule and the 0.2 ns resampling step as the transient's step, both transients stopped with "timestep too small" at `rf_ref`, at 203 ns and 0.24 ns. The transient's step also sets its largest time step. The largest step was set to 20 ps, given separately, and the record is still resampled at 0.2 ns. It is now 30 ps (section 5).
 
 ### 6.3 Record checks read a vector of another plot
 
