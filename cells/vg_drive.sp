@@ -21,8 +21,29 @@ XMsp ota   hold   gate vdd sg13_lv_pmos w=2u l=0.13u
 XMpn pre   hold   gate vss sg13_lv_nmos w=1u l=0.13u
 XMpp pre   hold_b gate vdd sg13_lv_pmos w=2u l=0.13u
 
-* driver and line
-XMd  vg   gate vdd  vdd sg13_lv_pmos w=64u l=2u ng=8  $ four mirror units, 20 uA at the pre-charge level
-XCc  gate vdd  cap_cmim w=73u l=73u                   $ 8 pF dominant pole, zero-loop crossover near 0.6 MHz at tt
-XMl  vg   vg   vss  vss sg13_lv_nmos w=2u l=2u         $ VGS 0.56 to 0.60 V at 20 uA over corners, close to the detectors' need
+*----------------------------------------------------------------------
+* Output stage
+*----------------------------------------------------------------------
+* The driver and the sink copy the amplifier's mirror and tail, so the
+* amplifier output sits at its balanced level whatever vg the replica
+* needs. The line has no DC load of its own in operation.
+
+XMd  vg   gate vdd  vdd sg13_lv_pmos w=64u l=2u ng=8   $ four mirror units
+XMk  vg   nbias sink vss sg13_lv_nmos w=16u l=1u ng=4  $ four bias units, the driver's balanced current
+XMks sink hold_b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 $ off during hold; about 30 ohm, 0.5 mV at 20 uA
+
+* Miller compensation
+XRz  gate zero vss rppd w=1u l=7u                      $ near 2 kohm, about 1/gm of the driver, cancels the right-half-plane zero
+XCm  zero vg   cap_cmim w=45u l=45u                    $ 3 pF
+
+* park, high during hold and while nbias is off
+XMpu park  vss   vdd    vdd sg13_lv_pmos w=0.5u l=20u    $ pull-up near 0.5 uA, well below one bias unit
+XMpa park  nbias park_s vss sg13_lv_nmos w=4u  l=1u      $ one bias unit
+XMpb park_s hold_b vss  vss sg13_lv_nmos w=1u  l=0.13u
+
+* hold level of the line
+* The diode also holds vg low in power-down, where the line would
+* otherwise float up to the rail and take the whole hold to pull down.
+XMl  vg   vg   diode_s vss sg13_lv_nmos w=2u l=2u      $ VGS 0.56 to 0.60 V at 20 uA over corners, close to the detectors' need
+XMls diode_s park vss vss sg13_lv_nmos w=4u l=0.13u    $ on while parked
 .ends vg_drive
