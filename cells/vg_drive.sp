@@ -34,7 +34,7 @@ XMks sink hold_b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 $ off during hold; abou
 
 * Miller compensation
 XRz  gate zero vss rppd w=1u l=7u                      $ near 2 kohm, about 1/gm of the driver, cancels the right-half-plane zero
-XCm  zero vg   cap_cmim w=45u l=45u                    $ 3 pF
+XCm  zero vg   cap_cmim w=36u l=36u                    $ 2 pF
 
 * park, high during hold and while nbias is off
 XMpu park  vss   vdd    vdd sg13_lv_pmos w=0.5u l=20u    $ pull-up near 0.5 uA, well below one bias unit
