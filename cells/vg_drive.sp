@@ -25,25 +25,25 @@ XMpp pre   hold_b gate vdd sg13_lv_pmos w=2u l=0.13u
 * Output stage
 *----------------------------------------------------------------------
 * The driver and the sink copy the amplifier's mirror and tail, so the
-* amplifier output sits at its balanced level whatever vg the replica
-* needs. The line has no DC load of its own in operation.
+* amplifier output rests at its balanced level whatever vg the replica
+* needs. In operation the line has no DC load of its own.
 
-XMd  vg   gate vdd  vdd sg13_lv_pmos w=64u l=2u ng=8   $ four mirror units
-XMk  vg   nbias sink vss sg13_lv_nmos w=16u l=1u ng=4  $ four bias units, the driver's balanced current
-XMks sink hold_b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 $ off during hold; about 30 ohm, 0.5 mV at 20 uA
+XMd  vg     gate   vdd  vdd sg13_lv_pmos w=64u l=2u ng=8    $ four mirror units
+XMk  vg     nbias  sink vss sg13_lv_nmos w=16u l=1u ng=4    $ four bias units, the driver's balanced current
+XMks sink   hold_b vss  vss sg13_lv_nmos w=20u l=0.13u ng=2 $ about 30 ohm, 0.5 mV of degeneration at 20 uA
 
 * Miller compensation
-XRz  gate zero vss rppd w=1u l=7u                      $ near 2 kohm, about 1/gm of the driver, cancels the right-half-plane zero
-XCm  zero vg   cap_cmim w=36u l=36u                    $ 2 pF
+XRz  gate   zero   vss      rppd     w=1u  l=7u              $ about 2 kohm, near 1/gm of the driver, removes the right-half-plane zero
+XCm  zero   vg     cap_cmim w=36u l=36u                      $ 2 pF, zero loop 2 to 3 times the full-scale loop's crossover at ss_cold
 
 * park, high during hold and while nbias is off
-XMpu park  vss   vdd    vdd sg13_lv_pmos w=0.5u l=20u    $ pull-up near 0.5 uA, well below one bias unit
-XMpa park  nbias park_s vss sg13_lv_nmos w=4u  l=1u      $ one bias unit
-XMpb park_s hold_b vss  vss sg13_lv_nmos w=1u  l=0.13u
+XMpu park   vss    vdd    vdd sg13_lv_pmos w=0.5u l=20u     $ weak pull-up, long so it stays below one bias unit
+XMpa park   nbias  park_s vss sg13_lv_nmos w=4u   l=1u      $ one bias unit
+XMpb park_s hold_b vss    vss sg13_lv_nmos w=1u   l=0.13u   $ switch
 
 * hold level of the line
 * The diode also holds vg low in power-down, where the line would
 * otherwise float up to the rail and take the whole hold to pull down.
-XMl  vg   vg   diode_s vss sg13_lv_nmos w=2u l=2u      $ VGS 0.56 to 0.60 V at 20 uA over corners, close to the detectors' need
-XMls diode_s park vss vss sg13_lv_nmos w=4u l=0.13u    $ on while parked
+XMl  vg      vg   diode_s vss sg13_lv_nmos w=2u l=2u        $ VGS 0.56 to 0.60 V at 20 uA over corners, close to the detectors' need
+XMls diode_s park vss     vss sg13_lv_nmos w=4u l=0.13u     $ switch, a few mV at 20 uA
 .ends vg_drive

@@ -107,3 +107,37 @@ Attempts on a scratch copy of the schematic (op and a 3.5 us settling transient,
 | earlier revisions of the vp driver and Rl (entries 8, 9 and 11) | the ff, 1.32 V, -40 C step stays above 10% |
 
 The rows stand on the pending list with these figures.
+
+## 13 Zero anchor over the full ranges
+
+Symptom: with no mismatch the zero anchor read -7.3 mV at ff, 1.08 V, 125 C and -4.8 mV at ss, 1.08 V, 125 C on the drawn core (entry 12), against 2.5 mV for the row `zero_anchor_hot_low_supply`.
+
+Cause: a scratch copy of the op testbench that also prints the driver current and the amplifier output less its mirror level (`signoff sim`, schematic, no mismatch, 2026-12-24) gave the figures in the table below for the driver of entry 12 (PMOS source into the 2 um by 2 um diode). The zero replica's offset follows the amplifier output's distance from its mirror level, divided by an amplifier gain of 18 to 40.
+
+| Corner | `vg` (V) | Driver (uA) | Amplifier tail (uA) | Output less mirror (V) | Zero replica (mV) |
+|---|---|---|---|---|---|
+| tt | 0.608 | 24.2 | 8.8 | -0.023 | 0.70 |
+| ss_cold | 0.575 | 16.6 | 5.5 | -0.023 | 1.38 |
+| ff_hot | 0.591 | 22.6 | 13.8 | 0.020 | -0.59 |
+| ff, 1.08 V, 125 C | 0.333 | 5.0 | 13.1 | 0.125 | -7.01 |
+| ss, 1.08 V, 125 C | 0.419 | 5.0 | 9.4 | 0.096 | -4.40 |
+| ss, 1.32 V, -40 C | 0.859 | 72.9 | 6.0 | -0.138 | 3.49 |
+
+A replica of the detector's DC path as the line load was not built. The zero replica's current over the amplifier's tail current, which such a load would pass on to the driver, runs from 1.53 (ff, 1.08 V, 125 C) to 6.77 (ss, 1.32 V, -40 C) in the same runs, a span of 4.4. The amplifier output moved by about 75 mV per factor e of driver current in these runs, so a replica load centred on that span still leaves about 50 mV at the hot, low-supply crossing, near 2 mV of anchor at a gain of 25.
+
+Attempts, each run with `signoff sim ... --schematic --samples 0` on 2026-12-24:
+
+| Attempt | Runs | Result |
+|---|---|---|
+| Output stage of a two-stage amplifier: the driver (four mirror units) against an NMOS sink of four bias units, 3 pF Miller capacitor with 2 kohm in series, the old diode switched in during the hold only | scratch op at tt, ss_cold, ff_hot | output less mirror within -2 to -18 mV at every corner run, but `vg` floated to the rail in power-down and was still 0.2 V high at the end of the hold at ss_cold, so both loops were far from lock at 2.2 us (zero replica -1.7 mV, `vp` 0.12 V against 0.25 V) |
+| The same, with the diode also on while nbias is off | sweep at ten corners and crossings | zero anchor -0.51 to 1.21 mV |
+| | steps at tt, ss_cold, ff_hot | overshoot at most 1.7%, but at ss_cold the full-scale output covered only 4.18 mV of its step |
+| | loops at ff_hot | zero loop 95.2 deg at 1.07 MHz, full-scale loop 85.7 deg at 1.38 MHz; at ff, 1.32 V, -40 C 92.1 and 75.2 deg |
+| | loops at ss_cold | no record: outputs closed within 29 and 102 uV against 50 uV, the coupled pair's slow mode still moving |
+| | startup at ss_cold | zero anchor settled in 1.05 us, full-scale anchor in 1.97 us |
+| Miller capacitor 5 pF | steps at ss_cold | no record: the full-scale output covered 3.45 mV of its step |
+| Miller capacitor 2 pF | steps at ss_cold | overshoot 0.41% and 1.68%, outputs moved 5.03 and 4.41 mV, against 4.03 and 4.39 mV for the driver of entry 12 (same run set) |
+
+With infinite gain in the zero loop, the coupled pair's slow mode is set by the slower loop's crossover times (1 - kappa). A zero loop crossing well above the full-scale loop leaves the full-scale loop closest to its own speed, so the smaller capacitor settles faster, while the larger one made the zero loop the slower of the two.
+
+Fix: vg_drive's output stage copies the zero-loop amplifier's mirror (driver) and tail (sink), so the amplifier output rests at its mirror level at every `vg`, and the line's DC level is set by the loop alone. A 2 pF Miller capacitor with about 2 kohm in series sets the crossover. During the hold and in power-down the sink is off and the old 2 um by 2 um diode holds the line at the level it had before.
