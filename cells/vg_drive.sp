@@ -34,7 +34,7 @@ XMks sink   hold_b vss  vss sg13_lv_nmos w=20u l=0.13u ng=2 $ about 30 ohm, 0.5 
 
 * Miller compensation
 XRz  gate   zero   vss      rppd     w=1u  l=7u              $ about 2 kohm, near 1/gm of the driver, removes the right-half-plane zero
-XCm  zero   vg     cap_cmim w=36u l=36u                      $ 2 pF, zero loop 2 to 3 times the full-scale loop's crossover at ss_cold
+XCm  zero   vg     cap_cmim w=36u l=36u                      $ 2 pF, zero loop near 1.4 MHz at ss_cold, well above the full-scale loop
 
 * park, high during hold and while nbias is off
 XMpu park   vss    vdd    vdd sg13_lv_pmos w=0.5u l=20u     $ weak pull-up, long so it stays below one bias unit

@@ -164,9 +164,12 @@ gives each case and where it stands.
        0.33 to 0.86 V over the ranges and the zero-loop amplifier's output
        then sits far from its balanced point.
      - high
-     - Not fixed. The rows hold the systematic part of each anchor to
-       2.5 mV at 1.08 V and 125 C, and stand on the pending list with
-       their figures.
+     - The vg driver's output stage copies the zero-loop amplifier's
+       mirror and tail, with Miller compensation, so the amplifier output
+       rests at its mirror level at every ``vg`` and the line's level is
+       set by the loop alone. On the schematic the zero anchor stays
+       within -0.51 to 1.21 mV at the three corners and eight crossings
+       (core notes, entry 13). The drawn core has not been run with it.
      - ``zero_anchor_hot_low_supply`` and ``full_anchor_hot_low_supply``,
        and ``doc/crossings.md``.
    * - R3-3
