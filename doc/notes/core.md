@@ -130,7 +130,7 @@ Attempts, each run with `signoff sim ... --schematic --samples 0` on 2026-12-24:
 | Attempt | Runs | Result |
 |---|---|---|
 | Output stage of a two-stage amplifier: the driver (four mirror units) against an NMOS sink of four bias units, 3 pF Miller capacitor with 2 kohm in series, the old diode switched in during the hold only | scratch op at tt, ss_cold, ff_hot | output less mirror within -2 to -18 mV at every corner run, but `vg` floated to the rail in power-down and was still 0.2 V high at the end of the hold at ss_cold, so both loops were far from lock at 2.2 us (zero replica -1.7 mV, `vp` 0.12 V against 0.25 V) |
-| The same, with the diode also on while nbias is off | sweep at ten corners and crossings | zero anchor -0.51 to 1.21 mV |
+| The same, with the diode also on while nbias is off | sweep at the three corners and eight crossings | zero anchor -0.51 to 1.21 mV, full-scale anchor 0.95 to 3.58 mV (3.25 mV at ff_hot, 3.58 mV at ff with 1.32 V, 125 C and worst-case passives) |
 | | steps at tt, ss_cold, ff_hot | overshoot at most 1.7%, but at ss_cold the full-scale output covered only 4.18 mV of its step |
 | | loops at ff_hot | zero loop 95.2 deg at 1.07 MHz, full-scale loop 85.7 deg at 1.38 MHz; at ff, 1.32 V, -40 C 92.1 and 75.2 deg |
 | | loops at ss_cold | no record: outputs closed within 29 and 102 uV against 50 uV, the coupled pair's slow mode still moving |
@@ -144,3 +144,5 @@ Attempts, each run with `signoff sim ... --schematic --samples 0` on 2026-12-24:
 With infinite gain in the zero loop, the coupled pair's slow mode is set by the slower loop's crossover times (1 - kappa). A zero loop crossing well above the full-scale loop leaves the full-scale loop closest to its own speed, so the smaller capacitor settles faster, while the larger one made the zero loop the slower of the two.
 
 Fix: vg_drive's output stage copies the zero-loop amplifier's mirror (driver) and tail (sink), so the amplifier output rests at its mirror level at every `vg`, and the line's DC level is set by the loop alone. A 2 pF Miller capacitor with about 2 kohm in series sets the crossover. Every loop and step record is then written, but the zero loop crosses at 2.46 MHz at ff_hot and 2.92 MHz at ff, 1.32 V, -40 C, above a third of the Rs Cs zero (about 2.3 MHz), although its phase margin there is 68.7 and 72.2 deg. At 2.4 pF the crossover meets that rule at ff_hot but the cold, high-supply loops record is lost to the full-scale loop's slow settling. A value between the two was not run. During the hold and in power-down the sink is off and the old 2 um by 2 um diode holds the line at the level it had before.
+
+The sweep runs above were made with the 3 pF capacitor. The anchors' DC levels do not depend on it, but the sweep was not rerun at 2 pF. The full-scale anchor is set by the full-scale loop's amplifier and was above 2 mV at ff_hot before this change as well (3.13 mV, README section 1.2).
