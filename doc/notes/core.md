@@ -139,10 +139,13 @@ Attempts, each run with `signoff sim ... --schematic --samples 0` on 2026-12-24:
 | Miller capacitor 2 pF | steps at ss_cold | overshoot 0.41% and 1.68%, outputs moved 5.03 and 4.41 mV, against 4.03 and 4.39 mV for the driver of entry 12 (same run set) |
 | | loops at ff_hot | zero loop 68.7 deg at 2.46 MHz, full-scale loop 88.7 deg; at ff, 1.32 V, -40 C 72.2 deg at 2.92 MHz and 83.3 deg |
 | | loops at ss_cold | zero loop 72.7 deg at 1.38 MHz, full-scale loop 91.8 deg at 0.34 MHz, closure 3.4 and 5.9 uV; at ss, 1.32 V, -40 C 85.0 and 83.4 deg |
+| | steps at ff_hot | overshoot 0.01% and 0.03%; at ff, 1.32 V, -40 C 0.13% and 0.14% |
+| | startup at ss_cold | zero anchor settled in 0.81 us, full-scale anchor in 1.49 us |
+| | sweep at ff and ss, 1.08 V, 125 C | zero anchor 0.36 and 1.05 mV, full-scale anchor 2.03 and 1.13 mV |
 | Miller capacitor 2.4 pF | loops at ff_hot and ss_cold | zero loop 88.2 deg at 1.66 MHz (ff_hot) and 79.8 deg at 1.11 MHz (ss_cold), but at ff, 1.32 V, -40 C no record: the full-scale output closed within 56 uV against 50 uV |
 
 With infinite gain in the zero loop, the coupled pair's slow mode is set by the slower loop's crossover times (1 - kappa). A zero loop crossing well above the full-scale loop leaves the full-scale loop closest to its own speed, so the smaller capacitor settles faster, while the larger one made the zero loop the slower of the two.
 
 Fix: vg_drive's output stage copies the zero-loop amplifier's mirror (driver) and tail (sink), so the amplifier output rests at its mirror level at every `vg`, and the line's DC level is set by the loop alone. A 2 pF Miller capacitor with about 2 kohm in series sets the crossover. Every loop and step record is then written, but the zero loop crosses at 2.46 MHz at ff_hot and 2.92 MHz at ff, 1.32 V, -40 C, above a third of the Rs Cs zero (about 2.3 MHz), although its phase margin there is 68.7 and 72.2 deg. At 2.4 pF the crossover meets that rule at ff_hot but the cold, high-supply loops record is lost to the full-scale loop's slow settling. A value between the two was not run. During the hold and in power-down the sink is off and the old 2 um by 2 um diode holds the line at the level it had before.
 
-The sweep runs above were made with the 3 pF capacitor. The anchors' DC levels do not depend on it, but the sweep was not rerun at 2 pF. The full-scale anchor is set by the full-scale loop's amplifier and was above 2 mV at ff_hot before this change as well (3.13 mV, README section 1.2).
+The sweep at the three corners and the other six crossings was made with the 3 pF capacitor and was not rerun at 2 pF. The startup testbench at ff_hot, the op testbench's rows and the power testbench were not run on this driver. The full-scale anchor is set by the full-scale loop's amplifier and was above 2 mV at ff_hot before this change as well (3.13 mV, README section 1.2).
