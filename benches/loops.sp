@@ -87,8 +87,8 @@ If127  0    jf   sin(0 {ai} {127*fb}  0 0 150)
 .control
 * The 30 ps step limit is needed because trapezoidal steps of 0.2 ns
 * stall at rf_ref (timestep too small). The record grid stays at 0.2 ns.
-set t_start = 3u
-set t_stop  = 7u
+set t_start = 4u
+set t_stop  = 8u
 
 * voltage injection
 tran 0.2n $t_stop $t_start 30p

@@ -19,7 +19,7 @@ The full-scale loop takes bin 1, because at ss_cold it is the slower loop (it cr
 
 ### 1.2 Record
 
-The record is one fundamental period, from 3 µs to 7 µs, resampled at 0.2 ns. Every tone and the 2.4 GHz carrier repeat exactly over the period, so a settled record closes on itself. A record is written only when the run reached its end, both replica outputs close within 50 µV and both sit within 10 mV of their targets. The closure is printed as `zero_closure_uv` and `full_closure_uv`. The maximum time step is 30 ps, because trapezoidal steps of 0.2 ns stall at `rf_ref`.
+The record is one fundamental period, from 4 µs to 8 µs, resampled at 0.2 ns. Every tone and the 2.4 GHz carrier repeat exactly over the period, so a settled record closes on itself. A record is written only when the run reached its end, both replica outputs close within 50 µV and both sit within 10 mV of their targets. The closure is printed as `zero_closure_uv` and `full_closure_uv`. The maximum time step is 30 ps, because trapezoidal steps of 0.2 ns stall at `rf_ref`.
 
 The table lists the files of a run.
 
@@ -88,7 +88,9 @@ The table gives the CPU time of each testbench at tt. The trapezoidal rule at re
 | loops, two transients | 2 × 8 µs | about 19 min |
 | steps | 5.2 µs | about 6 min |
 
-To bring the whole check nearer its CPU budget, the step limit of every core and whole-macro testbench except `op` is now 30 ps, and the loops record starts at 3 µs. Two `loops` runs at tt on the schematic (`signoff sim`, 2026-12-24, run at the same time on a loaded machine) compare the settings. The old one (20 ps, record from 4 µs) took 1161 s and read 94.5° at 0.79 MHz (zero loop) and 94.1° at 0.82 MHz (full-scale loop). The new one took 861 s and read 94.1° at 0.80 MHz and 92.7° at 0.83 MHz, with both records closing within 11 µV. On the sweep at tt the step limit moved the anchors by 4 µV and 55 µV and saved 22% of the CPU time; 40 ps saved nothing more, because the truncation-error control then sets the step.
+To bring the whole check nearer its CPU budget, the step limit of every core and whole-macro testbench except `op` is now 30 ps. A record starting at 3 µs was tried as well. Two `loops` runs at tt on the schematic (`signoff sim`, 2026-12-24, run at the same time on a loaded machine) compare the settings. The old one (20 ps, record from 4 µs) took 1161 s and read 94.5° at 0.79 MHz (zero loop) and 94.1° at 0.82 MHz (full-scale loop). The one with 30 ps and the record from 3 µs took 861 s and read 94.1° at 0.80 MHz and 92.7° at 0.83 MHz, with both records closing within 11 µV. On the sweep at tt the step limit moved the anchors by 4 µV and 55 µV and saved 22% of the CPU time; 40 ps saved nothing more, because the truncation-error control then sets the step.
+
+The earlier record did not hold with the two-stage vg driver (core notes, entry 13). At ss_cold on the drawn core the full-scale output still moved by 59.6 µV over a record from 3 µs, against the 50 µV allowed, and the run wrote no record (`signoff sim`, 2026-12-24). The record starts at 4 µs again.
 
 Gear integration at reltol 1e-4 took steps of about 7.5 ps and cost about 300 s of CPU per simulated microsecond, four times as much.
 
