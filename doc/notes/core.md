@@ -149,3 +149,70 @@ With infinite gain in the zero loop, the coupled pair's slow mode is set by the 
 Fix: vg_drive's output stage copies the zero-loop amplifier's mirror (driver) and tail (sink), so the amplifier output rests at its mirror level at every `vg`, and the line's DC level is set by the loop alone. A 2 pF Miller capacitor with about 2 kohm in series sets the crossover. Every loop and step record is then written, but the zero loop crosses at 2.46 MHz at ff_hot and 2.92 MHz at ff, 1.32 V, -40 C, above a third of the Rs Cs zero (about 2.3 MHz), although its phase margin there is 68.7 and 72.2 deg. At 2.4 pF the crossover meets that rule at ff_hot but the cold, high-supply loops record is lost to the full-scale loop's slow settling. A value between the two was not run. During the hold and in power-down the sink is off and the old 2 um by 2 um diode holds the line at the level it had before.
 
 The sweep at the three corners and the other six crossings was made with the 3 pF capacitor and was not rerun at 2 pF. The startup testbench at ff_hot, the op testbench's rows and the power testbench were not run on this driver. The full-scale anchor is set by the full-scale loop's amplifier and was above 2 mV at ff_hot before this change as well (3.13 mV, README section 1.2).
+
+## 14 Crest margin, full-scale loop and load margin (not landed)
+
+The revision below was made on the schematic next to the two-stage vg driver of entry 13, and it was not landed. Merged with that driver, the sweep testbench read the full-scale anchor 6.5 mV from its target and the readback error at 14.8% at ff_hot (schematic, 2026-12-24), against 4.3 mV for the driver of entry 13 with the old detector on the drawn core (`signoff sim` sweep at ff_hot, 2026-12-24). A longer copy of the same deck at ff_hot, with the main input stepped once from 0 to 0.4 Vp, read the main output 1.3 mV from 0.65 V from 0.3 us after the step on, so most of the 6.5 mV is the main detector still settling 100 to 200 ns after the sweep's last amplitude step, not a static offset. A two-stage vp driver built like the vg driver of entry 13 (driver against a sink of six bias units, the 10 kohm resistor switched in during the hold only) left the same 6.5 mV at ff_hot and 1.8 mV at tt, so the full-scale amplifier's balance is not the cause either. The detector therefore keeps its old sizes and the vp driver its 16 pF capacitor, while the crest margin that this revision reaches waits for a detector that also settles within the sweep's windows. The load-margin analysis in section 14.3 holds for any size.
+
+Symptom: in the op testbench the full-scale NMOS kept -34 mV of VDS less VDS,sat at the tone's crest at ff_hot, -93 mV at ss, 1.32 V, -40 C and -74 mV at ff, 1.32 V, -40 C, against 50 mV, and the load PMOS missed Vov less 3 VSD at every corner (-0.45 V at ff_hot). On the drawn core the full-scale loop read 52.9 degrees and its 5 mV step overshot 14.3% at ff, 1.32 V, -40 C (runs of 2026-12-23).
+
+Cause: with both anchors met, the full-scale replica's source sits at Vs1 = (Vshift - dVGS) ρ'/(ρ' - 1). Vshift is the drop in DC gate-source voltage that the tone causes at a given current, dVGS is the DC gate-source difference between the two replicas' currents and ρ' = I1/I0. With a linear load ρ' = (vdd - 0.65)/(vdd - 0.85), so at 1.32 V the source sits at 3.35 times Vshift - dVGS and the NMOS is left 0.08 to 0.15 V of VDS. The triode PMOS makes it worse, because its resistance rises with VSD and ρ' falls below the linear value (Vs1 about 15% higher at ff_hot with the old sizes). Rs drops out of Vs1, so the margin needs a smaller Vshift, that is a smaller share of the tone at the gate, and a smaller PMOS share of the load. Both also set the shape of the calibrated curve and the full-scale loop's gain.
+
+### 14.1 Detector sizes
+
+The sizes were explored on a scratch deck: the three cells of det_array and three more cells at 0.25, 0.3 and 0.35 Vp, with each loop closed by an ideal integrator, a 1.6 us transient per corner (ngspice, scratch folder, 2026-12-24). Each variant ran at tt, ss_cold, ff_hot, ss, 1.32 V, -40 C, ff, 1.32 V, -40 C and ff, 1.08 V, 125 C. The readback estimate reads each corner's main output at 0.2 Vp through the tt curve of the same sizes, interpolated in the square of the amplitude, with no amplifier offset. The table gives the results.
+
+| Cc, NMOS, load PMOS, Rl | Worst crest margin (V) | Worst load margin (V) | Readback at 0.2 Vp (%) |
+|---|---|---|---|
+| 20 um, 40/1, 12/2, 7 kohm (before) | -0.098 | -0.435 | +8.1, -8.9 |
+| the same with Cd 0.4 pF | -0.079 | -0.459 | |
+| 10 um, 40/1, 12/2, 7 kohm | 0.021 | -0.759 | |
+| 12 um, 56/1.4, 24/2, 8.5 kohm | 0.032 | -0.700 | +15.4, -14.9 |
+| 12 um, 56/1.4, 24/2, 11 kohm | 0.099 | -0.588 | +14.7, -15.5 |
+| 12 um, 56/1.4, 12/2, 11 kohm | 0.120 | -0.555 | +11.9, -13.4 |
+| 16 um, 56/1.4, 12/2, 11 kohm | 0.058 | -0.349 | +8.7, -10.1 |
+| 14 um, 56/1.4, 12/2, 11 kohm | 0.086 | -0.445 | +9.9, -11.7 |
+| 14 um, 56/1.4, 12/2, 10 kohm (revision) | 0.069 | -0.501 | +10.6, -12.1 |
+
+The crest margin was worst at ss, 1.32 V, -40 C in every row, and the load margin at ff_hot. A larger drain capacitor did not help, because the drain's RF dip is small against VDS,sat at the crest. A wider load PMOS moved toward saturation, because a more linear load lowers Vs1 and the loop then asks for more total load. That raised the readback error to 15%, since the load's compression differs between cold and hot corners in the same direction as the rectifier's shape. The revision's sizes keep the detector NMOS at the area that the mismatch table asks for. The 16 um row keeps the lowest readback error, but it sets `vp` at 0.16 V at ss_cold, where the loop has almost no gain (entry 9).
+
+With the revision's sizes the op testbench reads a crest margin of 0.119 V at ff_hot, 0.167 V at tt and 0.225 V at ss_cold, and at least 0.071 V at the eight crossings (at ss, 1.32 V, -40 C) (`signoff sim signoff/operating_point.toml op` and `signoff sim benches/crossings.toml op`, schematic, 2026-12-24). `vg` then settles from 0.25 V (ff, 1.08 V, 125 C) to 0.70 V (ss, 1.32 V, -40 C), and the zero-loop amplifier keeps 12 mV of its upper window at ff, 1.08 V, 125 C.
+
+### 14.2 Full-scale loop compensation
+
+With the compensation capacitor from the driver's gate to vdd, the crossover carries the driver's gain, which is about vp/(n UT) in weak inversion and doubles from ss_cold to ff, 1.32 V, -40 C. The `vp` line (10 kohm into about 1 pF) also sits near 16 MHz. A Miller capacitor from the driver's gate to `vp` takes the driver's gain out of the crossover and moves the line pole up to the driver's gm. A series resistor above 1/gm of the driver puts its zero in the left half plane. The table gives the attempts, each a `steps` run at ff_hot and ss_cold, which also run at 1.32 V, -40 C (schematic, 2026-12-24).
+
+| Detector | vp driver compensation | ff_hot | ff, 1.32 V, -40 C | ss_cold | ss, 1.32 V, -40 C |
+|---|---|---|---|---|---|
+| Rl 11 kohm | 16 pF to vdd (before) | 17.2% | 20.9% | 3.66 mV covered, no record | 0.24% |
+| revision, Cf 0.5 pF | 12 pF to vdd with 4.4 kohm | 18.5% | 43.2% | 0.98% | 4.2% |
+| revision, Cf 0.5 pF | 2 pF Miller | 43.9% | 43.0% | 0.71% | 7.4% |
+| revision, Cf 0.5 pF | 6 pF Miller | 0.84% | 0.01% | 3.71 mV covered, no record | 0.60% |
+| revision | 4 pF Miller | 11.1% | 8.4% | 2.3% | 0.23% |
+| revision | 4 pF Miller with 5 kohm | 0.06% | 0.00% | replica 11 mV from target at 2.0 us, no record | 0.27% |
+| revision | 4 pF Miller with 2.5 kohm, 20 uA pre-charge | 4.27% | 0.68% | 2.34% | 0.25% |
+
+On the revision's compensation the steps testbench also reads 2.53% at ss, 1.08 V, 125 C (`signoff sim benches/crossings.toml steps --corner ss_hot_low`, schematic, 2026-12-24), but the full-scale output covered only 4.02 mV of its step there, just above the testbench's 4 mV limit, and the zero replica was still 7 mV from its target before its own step.
+
+The loops testbench on the revision's compensation reads a full-scale phase margin of 55.6 degrees at 2.49 MHz at ff_hot and 66.4 degrees at 2.70 MHz at ff, 1.32 V, -40 C, with the zero loop at 81.7 and 89.8 degrees (`signoff sim signoff/moudet.toml loops --corner ff_hot`, schematic, 2026-12-24). ff_hot therefore misses the 65 degrees that the design aims at, although its step overshoots only 4.27%. The loops testbench was not run at tt, ss_cold or ss, 1.08 V, 125 C.
+
+The revision gave the vp driver 4 pF of Miller capacitance with 2.5 kohm in series, and det_array a Cf of 0.35 pF (output pole near 45 MHz). The Miller capacitance loads the driver's gate by the driver's gain during the hold, so its pre-charge reference carried 20 uA. At ss_cold the pre-charge level still sets `vp` near 0.5 V against 0.30 V when locked (a scratch copy of the steps deck, from 0 to 2.2 us), and the full-scale replica is 7 mV from its target at 2.0 us. The startup testbench was not run on these sizes. The 2.4 GHz ripple at `out` with the smaller Cf was not measured.
+
+### 14.3 Load margin
+
+The rule Vov - 3 VSD >= 0 for the load PMOS at full scale is out of reach with a triode PMOS trimming an rppd load. The full-scale load R1 = (vdd - 0.65)/I1 that the anchors require follows Rs/(Vshift - dVGS). In the ideal-loop runs of the revision's sizes R1/Rs spreads from 1.465 (ss_cold) to 1.934 (ff_hot) and 2.009 (ff, 1.08 V, 125 C), and from 1.100 to 1.440 with the old sizes. Temperature takes most of it (1.100 at ss_cold against 1.342 at ss, 1.08 V, 125 C), the passives' corner about 7%. Rl tracks Rs, so the PMOS must supply the difference. Its share s of the full-scale drop at ff_hot is then at least 1 - 1.465/1.934 = 0.24 even if it supplied nothing at ss_cold, so VSD >= 0.16 V and the rule asks Vov >= 0.48 V there.
+
+With the square-law triode resistance 1/(β(Vov - VSD/2)), the runs give β = 391 uA/V2 at ff_hot and 692 uA/V2 at ss_cold for the 12/2 device. A load PMOS w times as wide meets the rule at ff_hot only if s_ff <= 0.29/sqrt(w), and s_ff = 0.24 + 0.76 s_ss. At ss_cold its Vov must stay below about 0.6 V (`vp` above 0.05 V), which needs s_ss >= 0.15/w. At w = 1 this asks s_ss <= 0.07 and s_ss >= 0.15, and a wider device widens the gap, so no width meets the rule at both corners. Three recorded attempts confirm it: the old sizes (-0.45 V in the op testbench at ff_hot), the 16 um, 11 kohm row above (-0.349 V, the best figure, ideal loops), and the revision's sizes (-0.497 V at ff_hot, -0.395 V at ff, 1.32 V, 125 C with the passives worst, op testbench, 2026-12-24). A load whose resistance rises with temperature about 25% more than rppd's would take most of the spread.
+
+### 14.4 Readback and anchors
+
+For these runs the readback table was regenerated from the curve testbench on the schematic at tt (`signoff sim benches/curve.toml curve --corner tt --samples 0 --schematic`, then `python3 -m moudet.make_curve`, 2026-12-24), not from the extracted core that `make curve` uses, because det_array has not been redrawn at these sizes. The table gives the sweep testbench on the schematic with no mismatch (`signoff sim signoff/moudet.toml sweep --corner tt,ss_cold,ff_hot --samples 0 --schematic`, 2026-12-24).
+
+| Figure | tt | ss_cold | ff_hot | tt, 1.08 V, 125 C | ss, 1.08 V, 125 C | ff, 1.08 V, 125 C |
+|---|---|---|---|---|---|---|
+| readback error, 0.2 to 0.4 Vp (%) | 0.34 | 10.68 | 12.12 | 2.75 | 3.73 | 2.95 |
+| readback error, 0.25 to 0.4 Vp (%) | 0.34 | 7.71 | 10.03 | 1.64 | 2.57 | 1.15 |
+| zero anchor less 0.85 V (mV) | -1.24 | -1.83 | -2.78 | -8.91 | -8.20 | -11.38 |
+| full-scale anchor less 0.65 V (mV) | 2.75 | -0.33 | 7.01 | 4.53 | 3.24 | 4.30 |
+
+The readback error meets 15% and misses the 8% stretch at ff_hot. The full-scale anchor at ff_hot (7.0 mV, against 3.1 mV before) and the zero anchor at 1.08 V, 125 C (-8.2 to -11.4 mV, against -4.8 to -7.3 mV) moved away from their targets. `vg` now settles 0.08 V lower at 1.08 V, 125 C, which takes the zero-loop amplifier further from its balanced point (entry 12). The cause of the full-scale shift at ff_hot was not found. It is not the output ripple of the smaller Cf, because Cf at 0.5 pF read 8.4 mV there (the same testbench at ff_hot, 2026-12-24). The sweep was not run at the other crossings, and no mismatch draw was run on these sizes.
