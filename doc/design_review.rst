@@ -155,7 +155,12 @@ gives each case and where it stands.
        widened at the same resistance. Larger NMOS, load PMOS and mirror
        areas, which the table needs for a sigma of 1.8 mV, made the
        full-scale loop ring at ff_hot, so they wait for that loop's
-       revision. The sigma target is not met.
+       revision. With the vg driver of R3-2 the drawn core reads, as
+       mean plus 3 sigma, 4.65 and 7.61 mV on the locked draw (sigma 1.47
+       and 1.67 mV) and 6.09 and 7.04 mV with seed 7 (sigma 1.96 and 1.59
+       mV), so both rows are met on both draws, but the zero anchor's sigma
+       misses 1.8 mV on the second draw (``signoff sim`` sweep at tt,
+       2026-12-24).
      - ``zero_anchor_mismatch`` and ``full_anchor_mismatch`` on the
        extracted core, and the draws recorded in the mismatch notes.
    * - R3-2
@@ -169,7 +174,8 @@ gives each case and where it stands.
        rests at its mirror level at every ``vg`` and the line's level is
        set by the loop alone. On the schematic the zero anchor stays
        within -0.51 to 1.21 mV at the three corners and eight crossings
-       (core notes, entry 13). The drawn core has not been run with it.
+       (core notes, entry 13). On the drawn core it reads 0.83 mV (ss)
+       and 0.30 mV (ff) at 1.08 V and 125 C.
      - ``zero_anchor_hot_low_supply`` and ``full_anchor_hot_low_supply``,
        and ``doc/crossings.md``.
    * - R3-3
@@ -177,8 +183,17 @@ gives each case and where it stands.
        and the full-scale loop's gain spreads with them, so at ff, 1.32 V,
        -40 C its phase margin and step miss the specification.
      - high
-     - Not fixed. The rules and the cold, high-supply rows stand on the
-       pending list with their figures.
+     - The cold, high-supply rows are met with the vg driver of R3-2,
+       whose faster zero loop leaves the coupled pair's full-scale mode
+       better damped: on the drawn core the full-scale step overshoots
+       3.9% and the full-scale loop keeps 75.3 degrees at ff, 1.32 V,
+       -40 C. A detector with a smaller gate share (Cc 0.3 pF) and 10 kohm
+       of Rl met the crest margin at every corner and crossing, but its
+       main output was still settling in the sweep's windows, so it was
+       not landed and the crest margin stays listed. The load margin is
+       out of reach with a triode PMOS trimming an rppd load, because the
+       load the anchors need spreads by a third with temperature (core
+       notes, entry 14).
      - ``crest_margin`` and ``load_margin`` in
        ``signoff/operating_point.toml``, and the ``*_cold_high`` rows.
    * - R3-4
@@ -204,3 +219,69 @@ gives each case and where it stands.
        entry 11).
      - ``full_step_overshoot`` and ``full_loop_phase_margin`` on the
        extracted core, and CI's run time in the README.
+
+The two-stage vg driver of R3-2 changes the zero loop, so it was given,
+with the specification, to a helper that had no part in it, to break
+before sign-off. Eight runs were made on the schematic (2026-12-24,
+``signoff sim`` with the crossing corners and scratch copies of the
+startup and core testbenches). The table adds its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-7
+     - In power-down nbias is off, so nothing holds the gates of the vg
+       and vp drivers, which keep their charge or drift. The disabled
+       macro drew 201 uA at ss, 1.32 V, -40 C and 135 to 140 uA at ff,
+       1.08 V, 125 C with ``bias_en`` low for 0.3 us, against 214 and
+       177 uA in operation. The vp driver had the same fault before.
+     - medium
+     - Not fixed yet. Each driver gate must be pulled to vdd while
+       ``bias_en`` is low, and start-up rerun at ss_cold and at ss, 1.32
+       V, -40 C, since the hold then charges ``vg`` from near 0 V.
+     - Listed on ``signoff/pending`` as ``power_down_line_drivers``.
+   * - R3-8
+     - The zero loop's crossover reaches 2.98 MHz at ff, 1.32 V, -40 C on
+       the schematic, above the plan's third of the Rs Cs zero, with 71.8
+       degrees but only 9.3 dB of gain margin.
+     - medium
+     - None needed on the drawn core, where the same crossing reads 68.2
+       degrees at 2.15 MHz (``signoff sim`` loops, 2026-12-24). No lead
+       from the doublet showed in the band, and no doublet tail in the
+       step or start-up runs.
+     - ``zero_loop_phase_margin`` and
+       ``zero_loop_phase_margin_cold_high`` on the extracted core.
+   * - R3-9
+     - With the reference tone arriving 1.5 us after enable at ff_hot, the
+       loops oscillate near 3 MHz without it and settle within 2 mV only
+       2.5 us after it arrives, against 1.1 to 1.2 us with the old vg
+       driver (one run of each).
+     - medium
+     - Not fixed yet. Holding both drivers until the tone is present, or
+       limiting ``vp`` so the load PMOS stays in triode, are the
+       candidates. The case belongs to the abuse records.
+     - Listed on ``signoff/pending`` as ``abuse_tone_late``.
+   * - R3-10
+     - A step of the main input's amplitude kicks ``vg`` by 0.9 to 1.2 mV
+       through the detectors' gate capacitance.
+     - low
+     - None. The Miller stage restores ``vg`` within 0.2 mV in about
+       20 ns, and the loop's tail stays under 0.33 mV and is gone by
+       300 ns. The main detector's own settling (0.9 to 2.7 mV at 100 ns)
+       is larger and predates the change.
+     - The sweep testbench's windows, 100 to 200 ns after each step.
+   * - R3-11
+     - Headroom of the driver and the sink over the span of ``vg``, and
+       start-up and re-enable at the crossings.
+     - low
+     - None needed. The driver keeps 0.337 V of VSD over VSD,sat at ss,
+       1.32 V, -40 C and the sink 0.135 V at ff, 1.08 V, 125 C, where
+       ``vg`` settles at 0.32 V. Start-up from power-down took 0.93 to
+       1.10 us at both crossings, and ``vg`` latched at neither rail.
+     - ``startup`` rows, and ``doc/crossings.md``.
