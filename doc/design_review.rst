@@ -175,7 +175,7 @@ gives each case and where it stands.
        set by the loop alone. On the schematic the zero anchor stays
        within -0.51 to 1.21 mV at the three corners and eight crossings
        (core notes, entry 13). On the drawn core it reads 0.83 mV (ss)
-       and 0.30 mV (ff) at 1.08 V and 125 C.
+       and 0.30 mV (ff) at 1.08 V and 125 C (CI run of cfa0070).
      - ``zero_anchor_hot_low_supply`` and ``full_anchor_hot_low_supply``,
        and ``doc/crossings.md``.
    * - R3-3
@@ -186,8 +186,8 @@ gives each case and where it stands.
      - The cold, high-supply rows are met with the vg driver of R3-2,
        whose faster zero loop leaves the coupled pair's full-scale mode
        better damped: on the drawn core the full-scale step overshoots
-       3.9% and the full-scale loop keeps 75.3 degrees at ff, 1.32 V,
-       -40 C. A detector with a smaller gate share (Cc 0.3 pF) and 10 kohm
+       3.9% and the full-scale loop keeps 76.4 degrees at ff, 1.32 V,
+       -40 C (CI run of cfa0070). A detector with a smaller gate share (Cc 0.3 pF) and 10 kohm
        of Rl met the crest margin at every corner and crossing, but its
        main output was still settling in the sweep's windows, so it was
        not landed and the crest margin stays listed. The load margin is
@@ -251,12 +251,16 @@ startup and core testbenches). The table adds its findings.
        the schematic, above the plan's third of the Rs Cs zero, with 71.8
        degrees but only 9.3 dB of gain margin.
      - medium
-     - None needed on the drawn core, where the same crossing reads 68.2
-       degrees at 2.15 MHz (``signoff sim`` loops, 2026-12-24). No lead
-       from the doublet showed in the band, and no doublet tail in the
-       step or start-up runs.
+     - Not fixed yet. On the drawn core the same crossing reads 72.1
+       degrees at 2.12 MHz, but ff_hot reads 62.5 degrees at 2.65 MHz
+       (CI run of cfa0070), which meets the specification's 55 degrees
+       with less margin than the design aims at. A Miller capacitor
+       between 2 and 2.4 pF, not yet tried on the drawn core, would
+       lower the crossover. No lead from the doublet showed in the band,
+       and no doublet tail in the step or start-up runs.
      - ``zero_loop_phase_margin`` and
-       ``zero_loop_phase_margin_cold_high`` on the extracted core.
+       ``zero_loop_phase_margin_cold_high`` on the extracted core, and
+       ``zero_loop_gain_margin`` on ``signoff/pending``.
    * - R3-9
      - With the reference tone arriving 1.5 us after enable at ff_hot, the
        loops oscillate near 3 MHz without it and settle within 2 mV only

@@ -30,7 +30,7 @@ uW built-in on-chip auto-calibrating RF amplitude detector in 65 nm CMOS"
 
 ## 1 Results
 
-The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit f6b0620, started on 2026-12-23 on this machine's 8 cores, which other simulations shared. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. The `loops` runs of that clone reached signoff's 30-minute run limit on the shared machine, so its loop phase-margin rows gave no figure there, and the testbench now has a 60-minute limit. The macro's table of that clone was not complete when this README was written, so each figure below was read from its run folder. The rows that miss stand on `signoff/pending` with their figures and reasons, together with the model, the controller's flow and the two faults still to be planted, so the run ends in SIGNOFF OPEN, not PASS.
+The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit cfa0070, started on 2026-12-24 with an empty HOME on this machine's 8 cores. It ended with exit code 0 after 3750 s, while other simulations shared the machine for part of the time. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` ended in SIGNOFF PASS. `signoff/moudet.toml` and `signoff/operating_point.toml` ended in SIGNOFF OPEN, because the rows that miss stand on `signoff/pending` with their figures and reasons: the model and the controller's flow, which are not built yet, the crest margin, and the load margin, which is out of reach with this load (core notes, entry 14). Two faults still to be planted and two open findings of the design review are listed there as well. The readback curve was regenerated after that run (commit 1d1ff7c), which moved its table by at most 0.46 mV, and the test pin's figure is now taken as printed (commit 843452b onwards). Neither changes a row of the run.
 
 ### 1.1 The macro
 
@@ -38,64 +38,66 @@ The table gives the binding rows and the main rows of the project's own.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| readback error, 0.2 to 0.4 Vp | at most 15 % | 10.29 % | ff_hot | met, drawn core |
-| the same, 20 mismatch samples | at most 15 % | 3.08 % | tt | met, drawn core |
-| readback error, 0.25 to 0.4 Vp (stretch) | at most 8 % | 7.48 % | ff_hot | met, drawn core |
-| the same, 20 mismatch samples (stretch) | at most 8 % | 1.80 % | tt | met, drawn core |
-| output with no input, less 0.85 V | within 8 mV | 1.28 mV | ss_cold | met, drawn core |
-| the same, mean and 3 sigma of 20 samples | within 8 mV | 4.96 mV | tt | met, drawn core |
-| output at 0.4 Vp, less 0.65 V | within 8 mV | 4.20 mV | ff_hot | met, drawn core |
-| the same, mean and 3 sigma of 20 samples | within 8 mV | 9.10 mV | tt | missed, drawn core (pending) |
-| zero anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | -7.34 mV | ff | missed, drawn core (pending) |
-| full-scale anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 2.10 mV | ff | met, drawn core |
-| 5 mV step of the 0.85 V target | at most 10 % | 0.88 % | ss_cold | met, drawn core |
-| 5 mV step of the 0.65 V target | at most 10 % | 1.61 % | ff_hot | met, drawn core |
-| 5 mV step of the 0.65 V target, ff at 1.32 V, -40 C | at most 10 % | 14.3 % | ff | missed, drawn core (pending; steps run of 2026-12-23) |
-| enable to zero anchor within 2 mV | at most 2 us | 1.46 us | ss_cold | met, drawn core |
-| enable to full-scale anchor within 2 mV | at most 2 us | 1.70 us | ss_cold | met, drawn core |
+| readback error, 0.2 to 0.4 Vp | at most 15 % | 11.15 % | ff_hot | met, drawn core |
+| the same, 20 mismatch samples | at most 15 % | 2.76 % | tt | met, drawn core |
+| readback error, 0.25 to 0.4 Vp (stretch) | at most 8 % | 8.0007 % | ff_hot | missed by 0.0007 point, drawn core (stretch) |
+| the same, 20 mismatch samples (stretch) | at most 8 % | 1.51 % | tt | met, drawn core |
+| output with no input, less 0.85 V | within 8 mV | 0.66 mV | ff_hot | met, drawn core |
+| the same, mean and 3 sigma of 20 samples | within 8 mV | 4.65 mV | tt | met, drawn core |
+| output at 0.4 Vp, less 0.65 V | within 8 mV | 4.25 mV | ff_hot | met, drawn core |
+| the same, mean and 3 sigma of 20 samples | within 8 mV | 7.61 mV | tt | met, drawn core |
+| zero anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 0.83 mV | ss | met, drawn core |
+| full-scale anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 2.45 mV | ff | met, drawn core |
+| zero loop phase margin | at least 55 deg | 62.5 deg at 2.65 MHz | ff_hot | met, drawn core |
+| full-scale loop phase margin | at least 55 deg | 81.7 deg at 1.37 MHz | ff_hot | met, drawn core |
+| both loops at ff, 1.32 V, -40 C | at least 55 deg | 72.1 and 76.4 deg | ff | met, drawn core |
+| 5 mV step of the 0.85 V target | at most 10 % | 1.10 % | ff_hot | met, drawn core |
+| 5 mV step of the 0.65 V target | at most 10 % | 0.94 % | ss_cold | met, drawn core |
+| both steps at ff, 1.32 V, -40 C | at most 10 % | 4.92 and 3.88 % | ff | met, drawn core |
+| enable to zero anchor within 2 mV | at most 2 us | 1.09 us | ff_hot | met, drawn core |
+| enable to full-scale anchor within 2 mV | at most 2 us | 1.64 us | ss_cold | met, drawn core |
 | test pin against the selected node, 50 pF | at most 10 mV | 0.62 mV | ss_cold | met |
 | the same, 30 mismatch samples | at most 10 mV | 3.93 mV | tt | met |
 | test buffer as a follower into 50 pF | at least 55 deg | 73.7 deg | ff_hot | met |
-| supply power, buffer on | at most 400 uW | 324.7 uW | tt | met, drawn core |
-| enable through the logic, two amplitudes, whole macro | at most 15 % | 10.46 % | ff_hot | met, drawn core (4.88 % at tt) |
+| supply power, buffer on | at most 400 uW | 322.5 uW | tt | met, drawn core |
+| enable through the logic, two amplitudes, whole macro | at most 15 % | 11.66 % | ff_hot | met, drawn core (4.56 % at tt) |
 | bias generator start-up from enable and from the rails | at most 200 ns | 75.9 ns | ff_hot | met |
 | nbias unit current | 2.5 to 10 uA | 3.13 to 7.94 uA | | met |
 | lock threshold and release | 40 to 180 mV, at least 20 mV | 76.5 to 162.2, 62.4 mV | | met |
 | controller through d_cosim: outputs toggled, hold release | 0 missing, at most 600 ns | 0, 513 ns | | met |
 
-The loop phase margins on the drawn core were measured by `signoff sim signoff/moudet.toml loops` after this README was written, and are in the closing figures of the CI run that follows this commit.
+A second mismatch draw of the drawn core (`signoff sim signoff/moudet.toml sweep --corner tt --seed 7`, 2026-12-24) read 6.09 mV (zero anchor, sigma 1.96 mV) and 7.04 mV (full-scale anchor, sigma 1.59 mV) as mean and 3 sigma, against 4.65 and 7.61 mV (sigma 1.47 and 1.67 mV) on the locked draw. The full-scale anchor keeps less than 1 mV of margin on both draws, and the zero anchor's sigma misses the 1.8 mV that the mismatch notes aim at on the second draw.
 
 ### 1.2 Drawn against schematic
 
-The table compares the `sweep` figures of the drawn, extracted core (the clone's run) with the schematic (`signoff sim signoff/moudet.toml sweep --corner tt,ss_cold,ff_hot --samples 20 --schematic`, 2026-12-23, same sizes). The schematic's mismatch run was stopped after 9 of its 20 samples to leave the machine to the clone's run, so its mismatch figures rest on those 9 samples.
+The table compares the `sweep` figures of the drawn, extracted core (the clone's run) with the schematic (`signoff sim signoff/moudet.toml sweep --corner tt,ss_cold,ff_hot --samples 0 --schematic`, 2026-12-24, same commit). The schematic's mismatch run was not made for this design, so its mismatch column is empty.
 
 | Figure | Corner | Schematic | Drawn |
 |---|---|---|---|
-| readback error, 0.2 to 0.4 Vp (%) | tt | 0.49 | 0.47 |
-| | ss_cold | 7.34 | 7.55 |
-| | ff_hot | 10.01 | 10.29 |
-| zero anchor less 0.85 V (mV) | tt | 0.76 | 0.59 |
-| | ss_cold | 1.70 | 1.28 |
-| | ff_hot | -0.56 | -0.66 |
-| full-scale anchor less 0.65 V (mV) | tt | 1.48 | 1.83 |
-| | ss_cold | 0.45 | 0.61 |
-| | ff_hot | 3.13 | 4.20 |
-| zero anchor, mean / sigma / 3-sigma bound (mV) | tt, mismatch | 0.41 / 2.58 / 8.16 (9 samples) | 0.60 / 1.45 / 4.96 (20 samples) |
-| full-scale anchor, mean / sigma / 3-sigma bound (mV) | tt, mismatch | 1.17 / 2.31 / 8.09 (9 samples) | 2.45 / 2.22 / 9.10 (20 samples) |
-| worst readback error of the samples (%) | tt, mismatch | 2.73 (9 samples) | 3.08 (20 samples) |
+| readback error, 0.2 to 0.4 Vp (%) | tt | 0.17 | 0.21 |
+| | ss_cold | 7.53 | 7.87 |
+| | ff_hot | 10.87 | 11.15 |
+| zero anchor less 0.85 V (mV) | tt | 0.26 | 0.23 |
+| | ss_cold | 0.08 | 0.02 |
+| | ff_hot | 0.68 | 0.66 |
+| full-scale anchor less 0.65 V (mV) | tt | 1.46 | 1.79 |
+| | ss_cold | 1.15 | 1.37 |
+| | ff_hot | 3.21 | 4.25 |
+| zero anchor, mean / sigma / 3-sigma bound (mV) | tt, mismatch | not run | 0.24 / 1.47 / 4.65 (20 samples) |
+| full-scale anchor, mean / sigma / 3-sigma bound (mV) | tt, mismatch | not run | 2.61 / 1.67 / 7.61 (20 samples) |
 
-The drawn array moves the full-scale anchor up by 0.3 to 1.1 mV and leaves the readback error within 0.3 point. Neither draw meets the anchor sigma of 1.8 mV that the mismatch notes aim at.
+The drawn array moves the full-scale anchor up by 0.2 to 1.0 mV and the readback error by at most 0.3 point.
 
 ### 1.3 The drawn array and the operating-point rules
 
-`signoff run signoff/det_array.toml` in the clone ended in SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, capacitance extraction, the match row (main output against each replica with the lines held) met at the three corners, and the planted layout fault caught by LVS. The array is 228.7 um by 228.3 um (52,224 um2). `signoff/operating_point.toml` holds the device-margin rules of the core on the schematic, because an extracted netlist renames the devices that they read. The table gives them (`signoff sim signoff/operating_point.toml op`, 2026-12-23).
+`signoff run signoff/det_array.toml` in the clone ended in SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, capacitance extraction, the match row (main output against each replica with the lines held) met at the three corners, and the planted layout fault caught by LVS. The array is 228.7 um by 228.3 um (52,224 um2). `signoff/operating_point.toml` holds the device-margin rules of the core on the schematic, because an extracted netlist renames the devices that they read. The table gives them from the clone's run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| full-scale NMOS, VDS less VDS,sat at the crest | at least 0.05 V | -0.034 V | ff_hot | missed (pending) |
-| full-scale load PMOS, Vov less 3 VSD | at least 0 V | -0.45 V | ff_hot | missed (pending) |
+| full-scale NMOS, VDS less VDS,sat at the crest | at least 0.05 V | -0.033 V | ff_hot | missed (pending) |
+| full-scale load PMOS, Vov less 3 VSD | at least 0 V | -0.46 V | ff_hot | out of reach (pending) |
 | Cs over 9 times the NMOS gate capacitance | at least 1 | 4.32 | ff_hot | met |
-| amplifier output windows, four rows | at least 0 V | 0.024 V | ss_cold | met |
+| amplifier output windows, four rows | at least 0 V | 0.040 V | ss_cold | met |
 
 The drawn array is shown below (`make layout`). The main detector and the full-scale replica are mirrored about the horizontal axis, and their capacitors sit above and below the strip.
 
@@ -103,7 +105,21 @@ The drawn array is shown below (`make layout`). The main detector and the full-s
 
 ### 1.4 CPU time
 
-The whole check is over the 200 CPU-minute target. From single runs on 2026-12-23, a run costs about 3.4 CPU-minutes for `sweep` (25 runs with the samples and the crossing rows), 24 for `loops` (4 runs), 8 for `steps` (4 runs), about 12 to 15 for `startup` and `top` (3 runs each) and 3 for `op`, about 350 CPU-minutes in all, because the drawn core costs 1.26 times the schematic and the crossing rows add a loops and a steps run at ff, 1.32 V, -40 C and two sweeps at 1.08 V, 125 C. `python3 -m moudet.runtime build/signoff/*` counts each testbench's share from the run folders of a run. Halving the loops record waits for the revision of the full-scale loop, whose crossover at ss_cold lies near the lowest injected tone.
+The whole check is over the 200 CPU-minute target. The table gives each testbench's share of the clone's run, counted by `python3 -m moudet.runtime build/signoff/*` from the run folders. It brackets each run by wall time, and the machine was shared for part of the run, so the figures are upper bounds.
+
+| Testbench | Runs | CPU minutes |
+|---|---|---|
+| sweep | 25 | 110.0 |
+| loops | 4 | 86.0 |
+| startup | 3 | 41.2 |
+| top | 3 | 37.4 |
+| steps | 4 | 26.2 |
+| op | 3 | 13.2 |
+| power | 1 | 10.0 |
+| match, testpin, bias, lock, ctrl_smoke, buffer | 51 | 5.5 |
+| total | 94 | 329.5 |
+
+The step limit of every core and whole-macro testbench is now 30 ps, which saved 22% of a sweep run and 26% of a loops run (loops notes, section 5). The loops record still starts at 4 us, because the coupled pair's slow mode at ss_cold leaves the full-scale output moving by more than 50 uV over a record from 3 us.
 
 ## 2 Use
 

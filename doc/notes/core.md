@@ -150,6 +150,8 @@ Fix: vg_drive's output stage copies the zero-loop amplifier's mirror (driver) an
 
 The sweep at the three corners and the other six crossings was made with the 3 pF capacitor and was not rerun at 2 pF. The startup testbench at ff_hot, the op testbench's rows and the power testbench were not run on this driver. The full-scale anchor is set by the full-scale loop's amplifier and was above 2 mV at ff_hot before this change as well (3.13 mV, README section 1.2).
 
+On the drawn core the fresh-clone CI run of cfa0070 (2026-12-24) then read the zero anchor at 0.30 and 0.83 mV at 1.08 V and 125 C, the zero loop at 62.5 degrees (2.65 MHz) at ff_hot and 72.1 degrees at ff, 1.32 V, -40 C, the full-scale loop at 76.4 degrees there and its step at 3.9%, start-up within 1.64 us, and power at 322.5 uW. The crossing runs of `make crossings` after it (the crossing record) hold the sweep and op at all eight crossings on the schematic with the 2 pF capacitor. The break review of this driver is in the design review's third table (R3-7 to R3-11).
+
 ## 14 Crest margin, full-scale loop and load margin (not landed)
 
 The revision below was made on the schematic next to the two-stage vg driver of entry 13, and it was not landed. Merged with that driver, the sweep testbench read the full-scale anchor 6.5 mV from its target and the readback error at 14.8% at ff_hot (schematic, 2026-12-24), against 4.3 mV for the driver of entry 13 with the old detector on the drawn core (`signoff sim` sweep at ff_hot, 2026-12-24). A longer copy of the same deck at ff_hot, with the main input stepped once from 0 to 0.4 Vp, read the main output 1.3 mV from 0.65 V from 0.3 us after the step on, so most of the 6.5 mV is the main detector still settling 100 to 200 ns after the sweep's last amplitude step, not a static offset. A two-stage vp driver built like the vg driver of entry 13 (driver against a sink of six bias units, the 10 kohm resistor switched in during the hold only) left the same 6.5 mV at ff_hot and 1.8 mV at tt, so the full-scale amplifier's balance is not the cause either. The detector therefore keeps its old sizes and the vp driver its 16 pF capacitor, while the crest margin that this revision reaches waits for a detector that also settles within the sweep's windows. The load-margin analysis in section 14.3 holds for any size.
