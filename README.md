@@ -30,7 +30,7 @@ uW built-in on-chip auto-calibrating RF amplitude detector in 65 nm CMOS"
 
 ## 1 Results
 
-The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit cfa0070, started on 2026-12-24 with an empty HOME on this machine's 8 cores. It ended with exit code 0 after 3750 s, while other simulations shared the machine for part of the time. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` ended in SIGNOFF PASS. `signoff/moudet.toml` and `signoff/operating_point.toml` ended in SIGNOFF OPEN, because the rows that miss stand on `signoff/pending` with their figures and reasons: the model and the controller's flow, which are not built yet, the crest margin, and the load margin, which is out of reach with this load (core notes, entry 14). Two faults still to be planted and two open findings of the design review are listed there as well. The readback curve was regenerated after that run (commit 1d1ff7c), which moved its table by at most 0.46 mV, and the test pin's figure is now taken as printed (commit 843452b onwards). With the new curve the sweep on the drawn core reads 11.45% at ff_hot and 7.63% at ss_cold, and the stretch figure 8.18% at ff_hot (`signoff sim signoff/moudet.toml sweep --corner ff_hot,ss_cold --samples 0`, 2026-12-24), so no row changes its status.
+The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit cfa0070, started on 2026-12-24 with an empty HOME on this machine's 8 cores. It ended with exit code 0 after 3750 s, while other simulations shared the machine for part of the time. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` ended in SIGNOFF PASS. `signoff/moudet.toml` and `signoff/operating_point.toml` ended in SIGNOFF OPEN, because the rows that miss stand on `signoff/pending` with their figures and reasons: the model and the controller's flow, which are not built yet, the crest margin, and the load margin, which is out of reach with this load (core notes, entry 14). Two faults still to be planted, three open findings of the design review (R3-7 to R3-9) and one crossing miss are listed there as well. The readback curve was regenerated after that run (commit 1d1ff7c), which moved its table by at most 0.46 mV, and the test pin's figure is now taken as printed (commit 843452b onwards). With the new curve the sweep on the drawn core reads 11.45% at ff_hot and 7.63% at ss_cold, and the stretch figure 8.18% at ff_hot (`signoff sim signoff/moudet.toml sweep --corner ff_hot,ss_cold --samples 0`, 2026-12-24), so no row changes its status.
 
 ### 1.1 The macro
 
@@ -119,7 +119,7 @@ The whole check is over the 200 CPU-minute target. The table gives each testbenc
 | match, testpin, bias, lock, ctrl_smoke, buffer | 51 | 5.5 |
 | total | 94 | 329.5 |
 
-The step limit of every core and whole-macro testbench is now 30 ps, which saved 22% of a sweep run and 26% of a loops run (loops notes, section 5). The loops record still starts at 4 us, because the coupled pair's slow mode at ss_cold leaves the full-scale output moving by more than 50 uV over a record from 3 us.
+The step limit of every core and whole-macro testbench is now 30 ps, which saved 22% of a sweep run (loops notes, section 5). A loops run with 30 ps and a record from 3 us took 26% less time, but the record was moved back to 4 us, and the step limit alone was not timed on the loops testbench. The loops record still starts at 4 us, because the coupled pair's slow mode at ss_cold leaves the full-scale output moving by more than 50 uV over a record from 3 us.
 
 ## 2 Use
 
