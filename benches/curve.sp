@@ -14,27 +14,27 @@ Venv env 0 pwl(0 0 2.2u 0 2.201u 0.025 2.400u 0.025 2.401u 0.05 2.600u 0.05 2.60
 
 .control
 tran 30p 6.2u
-meas tran out_000 avg v(out) from=2.1u to=2.2u
-meas tran out_001 avg v(out) from=2.300u to=2.400u
-meas tran out_002 avg v(out) from=2.500u to=2.600u
-meas tran out_003 avg v(out) from=2.700u to=2.800u
-meas tran out_004 avg v(out) from=2.900u to=3.000u
-meas tran out_005 avg v(out) from=3.100u to=3.200u
-meas tran out_006 avg v(out) from=3.300u to=3.400u
-meas tran out_007 avg v(out) from=3.500u to=3.600u
-meas tran out_008 avg v(out) from=3.700u to=3.800u
-meas tran out_009 avg v(out) from=3.900u to=4.000u
-meas tran out_010 avg v(out) from=4.100u to=4.200u
-meas tran out_011 avg v(out) from=4.300u to=4.400u
-meas tran out_012 avg v(out) from=4.500u to=4.600u
-meas tran out_013 avg v(out) from=4.700u to=4.800u
-meas tran out_014 avg v(out) from=4.900u to=5.000u
-meas tran out_015 avg v(out) from=5.100u to=5.200u
-meas tran out_016 avg v(out) from=5.300u to=5.400u
-meas tran out_017 avg v(out) from=5.500u to=5.600u
-meas tran out_018 avg v(out) from=5.700u to=5.800u
-meas tran out_019 avg v(out) from=5.900u to=6.000u
-meas tran out_020 avg v(out) from=6.100u to=6.200u
+meas tran out_000 avg v(out) from=2.150u to=2.2u
+meas tran out_001 avg v(out) from=2.350u to=2.400u
+meas tran out_002 avg v(out) from=2.550u to=2.600u
+meas tran out_003 avg v(out) from=2.750u to=2.800u
+meas tran out_004 avg v(out) from=2.950u to=3.000u
+meas tran out_005 avg v(out) from=3.150u to=3.200u
+meas tran out_006 avg v(out) from=3.350u to=3.400u
+meas tran out_007 avg v(out) from=3.550u to=3.600u
+meas tran out_008 avg v(out) from=3.750u to=3.800u
+meas tran out_009 avg v(out) from=3.950u to=4.000u
+meas tran out_010 avg v(out) from=4.150u to=4.200u
+meas tran out_011 avg v(out) from=4.350u to=4.400u
+meas tran out_012 avg v(out) from=4.550u to=4.600u
+meas tran out_013 avg v(out) from=4.750u to=4.800u
+meas tran out_014 avg v(out) from=4.950u to=5.000u
+meas tran out_015 avg v(out) from=5.150u to=5.200u
+meas tran out_016 avg v(out) from=5.350u to=5.400u
+meas tran out_017 avg v(out) from=5.550u to=5.600u
+meas tran out_018 avg v(out) from=5.750u to=5.800u
+meas tran out_019 avg v(out) from=5.950u to=6.000u
+meas tran out_020 avg v(out) from=6.150u to=6.200u
 
 echo "# amp_vp out_v" > sweep_points.txt
 echo "0.000 $&out_000" >> sweep_points.txt

@@ -15,12 +15,14 @@ Venv env 0 pwl(0 0 2.0u 0 2.001u 0.2 2.2u 0.2 2.201u 0.25 2.4u 0.25 2.401u 0.3 2
 .control
 tran 30p 2.8u
 
-* each window is 240 tone periods at the end of a step
-meas tran out_a000 avg v(out) from=1.9u to=2.0u
-meas tran out_a200 avg v(out) from=2.1u to=2.2u
-meas tran out_a250 avg v(out) from=2.3u to=2.4u
-meas tran out_a300 avg v(out) from=2.5u to=2.6u
-meas tran out_a400 avg v(out) from=2.7u to=2.8u
+* Each window is the last 120 tone periods of a step. The main output
+* settles with a time constant near 50 ns at ff_hot, so an earlier window
+* reads the last step's tail as well.
+meas tran out_a000 avg v(out) from=1.95u to=2.0u
+meas tran out_a200 avg v(out) from=2.15u to=2.2u
+meas tran out_a250 avg v(out) from=2.35u to=2.4u
+meas tran out_a300 avg v(out) from=2.55u to=2.6u
+meas tran out_a400 avg v(out) from=2.75u to=2.8u
 
 echo "# amp_vp out_v" > sweep_points.txt
 echo "0.000 $&out_a000" >> sweep_points.txt

@@ -13,9 +13,9 @@ Venv env 0 pwl(0 0 2.4u 0 2.401u 0.2 2.6u 0.2 2.601u 0.4 2.8u 0.4)
 
 .control
 tran 30p 2.8u
-meas tran out_a000 avg v(out) from=2.3u to=2.4u
-meas tran out_a200 avg v(out) from=2.5u to=2.6u
-meas tran out_a400 avg v(out) from=2.7u to=2.8u
+meas tran out_a000 avg v(out) from=2.35u to=2.4u
+meas tran out_a200 avg v(out) from=2.55u to=2.6u
+meas tran out_a400 avg v(out) from=2.75u to=2.8u
 
 echo "# amp_vp out_v" > top_points.txt
 echo "0.000 $&out_a000" >> top_points.txt

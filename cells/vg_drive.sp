@@ -34,12 +34,23 @@ XMks sink   hold_b vss  vss sg13_lv_nmos w=20u l=0.13u ng=2 $ about 30 ohm, 0.5 
 
 * Miller compensation
 XRz  gate   zero   vss      rppd     w=1u  l=7u              $ about 2 kohm, near 1/gm of the driver, removes the right-half-plane zero
-XCm  zero   vg     cap_cmim w=36u l=36u                      $ 2 pF, zero loop near 1.4 MHz at ss_cold, well above the full-scale loop
+XCm  zero   vg     cap_cmim w=40u l=40u                      $ 2.4 pF, zero loop near 2.2 MHz at ff_hot, a third of the Rs Cs zero
 
 * park, high during hold and while nbias is off
 XMpu park   vss    vdd    vdd sg13_lv_pmos w=0.5u l=20u     $ weak pull-up, long so it stays below one bias unit
 XMpa park   nbias  park_s vss sg13_lv_nmos w=4u   l=1u      $ one bias unit
 XMpb park_s hold_b vss    vss sg13_lv_nmos w=1u   l=0.13u   $ switch
+
+* power-down pulls
+* The driver gate would otherwise keep the charge it had in operation and
+* leave the driver on with the macro disabled, and the diode alone takes
+* milliseconds to bring the line below the detectors' threshold.
+XMou off    vss    vdd    vdd sg13_lv_pmos w=0.5u l=20u     $ weak pull-up, as for park
+XMod off    nbias  vss    vss sg13_lv_nmos w=4u   l=1u      $ one bias unit
+XMop alive  off    vdd    vdd sg13_lv_pmos w=1u   l=0.13u
+XMon alive  off    vss    vss sg13_lv_nmos w=0.5u l=0.13u
+XMgu gate   alive  vdd    vdd sg13_lv_pmos w=2u   l=0.13u   $ pulls 2 pF of Miller capacitance up within 10 ns
+XMvd vg     off    vss    vss sg13_lv_nmos w=1u   l=0.13u   $ empties the line, so the detectors stop conducting
 
 * hold level of the line
 * The diode also holds vg low in power-down, where the line would
