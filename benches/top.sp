@@ -12,6 +12,10 @@ Venv env 0 pwl(0 0 2.4u 0 2.401u 0.2 2.6u 0.2 2.601u 0.4 2.8u 0.4)
 .save v(out)
 
 .control
+* XSPICE instances lower the truncation-error tolerance to xtrtol, 1 by
+* default, which more than doubles the steps under the tone. The core
+* testbenches run at 7.
+set xtrtol=7
 tran 30p 2.8u
 meas tran out_a000 avg v(out) from=2.35u to=2.4u
 meas tran out_a200 avg v(out) from=2.55u to=2.6u

@@ -13,6 +13,10 @@ XMrs pre_s hold  vss vss sg13_lv_nmos w=4u  l=0.13u      $ switch
 XMrn pre   nbias pre_s vss sg13_lv_nmos w=24u l=1u ng=6 $ 6 bias units, 30 uA
 XMrp pre   pre   vdd vdd sg13_lv_pmos w=96u l=2u ng=12 $ 6 amplifier mirror units, so pre is the balanced amplifier output
 
+* line booster, on during hold only
+XMbp boost  pre    vdd  vdd sg13_lv_pmos w=192u l=2u ng=24 $ twelve mirror units, twice the driver
+XMbs vp     hold_b boost vdd sg13_lv_pmos w=16u l=0.13u   $ switch
+
 * amplifier connect, open during hold
 XMsn ota   hold_b gate vss sg13_lv_nmos w=1u l=0.13u
 XMsp ota   hold   gate vdd sg13_lv_pmos w=2u l=0.13u
@@ -44,13 +48,13 @@ XMpa park   nbias  park_s vss sg13_lv_nmos w=4u   l=1u      $ one bias unit
 XMpb park_s hold_b vss    vss sg13_lv_nmos w=1u   l=0.13u   $ switch
 
 * hold level of the line, and its discharge in power-down
-XRl  vp     load_s vss rppd w=1u l=37u                      $ 10 kohm, vp near 0.3 V at the 30 uA pre-charge current
-XMls load_s park   vss vss sg13_lv_nmos w=4u l=0.13u         $ switch, a few mV at 30 uA
+XRl  vp     load_s vss rppd w=1u l=12.3u                    $ 3.3 kohm, vp near 0.3 V at the driver and booster's 90 uA
+XMls load_s park   vss vss sg13_lv_nmos w=12u l=0.13u        $ switch, a few mV at 90 uA
 
 * power-down pull-up of the driver gate
 XMou off    vss    vdd    vdd sg13_lv_pmos w=0.5u l=20u     $ weak pull-up
 XMod off    nbias  vss    vss sg13_lv_nmos w=4u   l=1u      $ one bias unit
 XMop alive  off    vdd    vdd sg13_lv_pmos w=1u   l=0.13u
 XMon alive  off    vss    vss sg13_lv_nmos w=0.5u l=0.13u
-XMgu gate   alive  vdd    vdd sg13_lv_pmos w=2u   l=0.13u
+XMgu gate   alive  vdd    vdd sg13_lv_pmos w=1u   l=1u      $ long, for low leakage on the amplifier output
 .ends vp_drive
