@@ -242,22 +242,28 @@ startup and core testbenches). The table adds its findings.
        1.08 V, 125 C with ``bias_en`` low for 0.3 us, against 214 and
        177 uA in operation. The vp driver had the same fault before.
      - medium
-     - Not fixed yet. Each driver gate must be pulled to vdd while
-       ``bias_en`` is low, and start-up rerun at ss_cold and at ss, 1.32
-       V, -40 C, since the hold then charges ``vg`` from near 0 V.
+     - Not fixed in the landed drivers. A candidate pulled both gates to
+       vdd and ``vg`` to 0 V while nbias is off, and drew 0.10 to 6.65 uA
+       in power-down (``standby`` testbench, schematic, 2026-12-24). From
+       that state the hold needed a line booster to start within 0.92 to
+       1.62 us, because the pre-charge switch is nearly off at mid-rail at
+       ss_cold. The candidate was taken back out because its two-stage vp
+       driver lost the loops record at ss_cold (core notes, entry 15).
      - Listed on ``signoff/pending`` as ``power_down_line_drivers``.
    * - R3-8
      - The zero loop's crossover reaches 2.98 MHz at ff, 1.32 V, -40 C on
        the schematic, above the plan's third of the Rs Cs zero, with 71.8
        degrees but only 9.3 dB of gain margin.
      - medium
-     - Not fixed yet. On the drawn core the same crossing reads 72.1
-       degrees at 2.12 MHz, but ff_hot reads 62.5 degrees at 2.65 MHz
-       (CI run of cfa0070), which meets the specification's 55 degrees
-       with less margin than the design aims at. A Miller capacitor
-       between 2 and 2.4 pF, not yet tried on the drawn core, would
-       lower the crossover. No lead from the doublet showed in the band,
-       and no doublet tail in the step or start-up runs.
+     - Not fixed in the landed drivers. On the drawn core the same
+       crossing reads 72.1 degrees at 2.12 MHz, but ff_hot reads 62.5
+       degrees at 2.65 MHz (CI run of cfa0070), which meets the
+       specification's 55 degrees with less margin than the design aims
+       at. In the candidate of core notes entry 15 a 2.4 pF capacitor
+       gave the zero loop 91.5 degrees at 1.19 MHz at ff_hot (schematic,
+       2026-12-24), but that candidate was not landed. No lead from the
+       doublet showed in the band, and no doublet tail in the step or
+       start-up runs.
      - ``zero_loop_phase_margin`` and
        ``zero_loop_phase_margin_cold_high`` on the extracted core, and
        ``zero_loop_gain_margin`` on ``signoff/pending``.
@@ -289,3 +295,126 @@ startup and core testbenches). The table adds its findings.
        ``vg`` settles at 0.32 V. Start-up from power-down took 0.93 to
        1.10 us at both crossings, and ``vg`` latched at neither rail.
      - ``startup`` rows, and ``doc/crossings.md``.
+
+A candidate revision of both line drivers (core notes, entry 15, commits
+2b390fc and 34e8723) changed the full-scale loop's structure, so it was
+given, with the specification, to a helper that had no part in it, to
+break before it was built. The helper ran the startup, steps, loops,
+standby and op testbenches and four scratch testbenches on the schematic
+at the corners and crossings named in each row (2026-12-24), and did not
+run the drawn core, a mismatch draw, or tt, sf and fs. Its findings are
+below. The candidate was not landed, so rows R3-12 to R3-15 stay open for
+its next revision, and they do not apply to the landed drivers, except
+R3-15, which concerns the amplifier alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Proposed fix
+     - Covered by
+   * - R3-12
+     - Start-up at ff, 1.08 V, 125 C with the passives worst takes
+       1.69 us (zero anchor) and 1.94 us (full-scale anchor), 56 ns inside
+       the specification's 2 us with no mismatch on the schematic. At ss,
+       1.08 V, 125 C it takes 1.46 and 1.79 us, and 1.51 and 1.82 us after
+       a re-enable. The slow start predates these drivers, because a
+       scratch copy of the ss, 1.08 V, 125 C deck with the cells of 25df8fb
+       read 1.36 and 1.98 us. At ff, 1.08 V, 125 C with the passives best
+       the new drivers take 1.36 and 1.55 us, against 1.07 and 1.10 us
+       before (R3-11). In the ``reen`` run there the hold brings ``vg`` to
+       0.64 V where the zero loop needs 0.32 V, so both replica outputs
+       fall to 0.32 to 0.41 V. After the release ``vp`` drops from 0.39 to
+       0.185 V and climbs back to 0.366 V with a time constant near 0.3 us,
+       while the full-scale output creeps from 0.667 V (1.05 us after
+       re-enable) to within 2 mV of 0.651 V. The vp driver's gate stays
+       within 2 mV of its final level throughout, so the tail is the
+       coupled pair's slow mode and not slewing. At 1.32 V and 125 C
+       start-up takes 1.10 to 1.21 us, and with the passives best at
+       1.08 V 1.04 to 1.55 us, so low supply with worst-case passives is
+       the slow case.
+     - high
+     - Release the full-scale loop after the zero loop, or pre-charge
+       ``vg`` from a level that follows temperature (the diode's 0.6 V
+       suits only the cold corners), so the full-scale loop starts near
+       its final ``vp``. Then rerun startup at ss and ff, 1.08 V, 125 C,
+       on the schematic and on the drawn core.
+     - ``zero_anchor_settling`` and ``full_anchor_settling``. Startup is
+       not in the crossing record, and ff, 1.08 V, 125 C with the passives
+       worst is not a crossing of ``benches/crossings.toml``, so neither
+       run above is repeated by any target.
+   * - R3-13
+     - The full-scale loop crosses at 2.51 MHz with 65.9 degrees at
+       ff_hot and at 2.64 MHz with 69.6 degrees at ff, 1.32 V, -40 C,
+       against 88.7 degrees at ff_hot with the 16 pF driver (core notes,
+       entry 13), and its 5 mV step overshoots 4.67% at ff_hot. The plan's ratio of at least
+       three between the two crossovers reads 2.1 and 1.7. The drawn
+       array has lowered this loop's margin before (R3-6).
+     - medium
+     - Run loops on the drawn core at ff_hot before the driver lands. If
+       it falls below 65 degrees, raise the vp driver's Miller capacitor
+       toward 3 pF and recheck the ss_cold step, which now covers 4.84 mV.
+     - ``full_loop_phase_margin`` and ``full_step_overshoot`` on the
+       extracted core.
+   * - R3-14
+     - The loops record at ff_hot closes within 42.7 uV on the full-scale
+       output against the 50 uV it needs, so a slower drawn core can
+       write no record and fail the row. The 2.4 pF vg capacitor alone
+       lost the cold, high-supply record at 56 uV (core notes, entry 13).
+     - low
+     - The same cure as R3-12, a faster slow mode. The record's start and
+       closure limit stay as they are.
+     - ``zero_loop_phase_margin`` and ``full_loop_phase_margin`` at
+       ff_hot on the extracted core.
+   * - R3-15
+     - At ss, 1.08 V, 125 C the zero-loop amplifier output sits 0.74 mV
+       above its saturation limit (0.12 mV in the crossing record). The
+       drivers keep that output at the mirror's level, so one mismatch
+       draw can put the input pair in triode.
+     - medium
+     - Lower the mirror's VSG at hot, low supply by widening the
+       amplifier's mirror and the drivers' mirror units in proportion,
+       and run op with a mismatch draw at that crossing.
+     - ``zero_amp_window_low`` in ``signoff/operating_point.toml`` at the
+       crossings.
+   * - R3-16
+     - Headroom of the vp driver and its sink over the span of ``vp``.
+     - low
+     - None needed. The sink keeps 0.122 V over VDS,sat at ss, 1.08 V,
+       -40 C with the passives best, where ``vp`` settles at 0.225 V, and
+       the driver 0.576 V at ff, 1.32 V, 125 C with the passives worst,
+       where ``vp`` settles at 0.550 V. The vg driver keeps 0.393 and
+       0.517 V, and its sink 0.467 and 0.427 V, at the same crossings.
+     - ``drv`` runs of this review.
+   * - R3-17
+     - Re-enable during settling, ``en`` low for 100 to 150 ns.
+     - low
+     - None needed. The anchors settled 0.83 and 0.99 us after re-enable
+       at ss, 1.08 V, -40 C with the passives best, 1.03 and 1.10 us at ff,
+       1.32 V, 125 C with the passives worst, and 1.36 and 1.55 us on the
+       whole macro at ff, 1.08 V, 125 C, the same as from power-down. In
+       100 ns of power-down ``vg`` fell to 11 to 17 mV and ``vp`` to 22 to
+       74 mV. ``vg`` dipped to -58 mV and ``vp`` to -35 mV at the edges,
+       too little to forward-bias a junction.
+     - ``drv`` and ``reen`` runs of this review.
+   * - R3-18
+     - Leakage onto the amplifier outputs and the lines, and the current
+       left in power-down.
+     - low
+     - None needed. At ff, 1.32 V, 125 C with the passives worst each
+       amplifier output takes 0.8 nA from the gate pull-up and 5.5 to
+       6.3 nA from the pre-charge switch, and the boosters leak 61 nA
+       onto ``vp`` and 40 nA onto ``vg``, all negligible against the
+       driver's 39 uA. The core draws 6.96 uA 0.4 us after disable there,
+       against the own limit of 10 uA, and 0.20 uA at ss_cold.
+     - The candidate's ``standby`` testbench (core notes, entry 15).
+   * - R3-19
+     - The sweep's windows, the last 50 ns of each 200 ns step.
+     - low
+     - None needed. At ff_hot the main output in those windows lies 0.13
+       to 0.19 mV from its value 0.9 us after the step at 0.2 to 0.3 Vp,
+       and 0.72 mV at 0.4 Vp, below 0.2% of readback error.
+     - The sweep rows.

@@ -154,7 +154,7 @@ On the drawn core the fresh-clone CI run of cfa0070 (2026-12-24) then read the z
 
 ## 14 Crest margin, full-scale loop and load margin (not landed)
 
-The revision below was made on the schematic next to the two-stage vg driver of entry 13, and it was not landed. Merged with that driver, the sweep testbench read the full-scale anchor 6.5 mV from its target and the readback error at 14.8% at ff_hot (schematic, 2026-12-24), against 4.3 mV for the driver of entry 13 with the old detector on the drawn core (`signoff sim` sweep at ff_hot, 2026-12-24). A longer copy of the same deck at ff_hot, with the main input stepped once from 0 to 0.4 Vp, read the main output 1.3 mV from 0.65 V from 0.3 us after the step on, so most of the 6.5 mV is the main detector still settling 100 to 200 ns after the sweep's last amplitude step, not a static offset. A two-stage vp driver built like the vg driver of entry 13 (driver against a sink of six bias units, the 10 kohm resistor switched in during the hold only) left the same 6.5 mV at ff_hot and 1.8 mV at tt, so the full-scale amplifier's balance is not the cause either. The detector therefore keeps its old sizes and the vp driver its 16 pF capacitor, while the crest margin that this revision reaches waits for a detector that also settles within the sweep's windows. The load-margin analysis in section 14.3 holds for any size.
+The revision below was made on the schematic next to the two-stage vg driver of entry 13, and it was not landed. Merged with that driver, the sweep testbench read the full-scale anchor 6.5 mV from its target and the readback error at 14.8% at ff_hot (schematic, 2026-12-24), against 4.3 mV for the driver of entry 13 with the old detector on the drawn core (`signoff sim` sweep at ff_hot, 2026-12-24). A longer copy of the same deck at ff_hot, with the main input stepped once from 0 to 0.4 Vp, read the main output 1.3 mV from 0.65 V from 0.3 us after the step on, so most of the 6.5 mV is the main detector still settling 100 to 200 ns after the sweep's last amplitude step, not a static offset. A two-stage vp driver built like the vg driver of entry 13 (driver against a sink of six bias units, the 10 kohm resistor switched in during the hold only) left the same 6.5 mV at ff_hot and 1.8 mV at tt, so the full-scale amplifier's balance is not the cause either. Section 15.1 shows that this conclusion was wrong, because the testbench read a main output that was still settling. The detector therefore keeps its old sizes and the vp driver its 16 pF capacitor, while the crest margin that this revision reaches waits for a detector that also settles within the sweep's windows. The load-margin analysis in section 14.3 holds for any size.
 
 Symptom: in the op testbench the full-scale NMOS kept -34 mV of VDS less VDS,sat at the tone's crest at ff_hot, -93 mV at ss, 1.32 V, -40 C and -74 mV at ff, 1.32 V, -40 C, against 50 mV, and the load PMOS missed Vov less 3 VSD at every corner (-0.45 V at ff_hot). On the drawn core the full-scale loop read 52.9 degrees and its 5 mV step overshot 14.3% at ff, 1.32 V, -40 C (runs of 2026-12-23).
 
@@ -218,3 +218,130 @@ For these runs the readback table was regenerated from the curve testbench on th
 | full-scale anchor less 0.65 V (mV) | 2.75 | -0.33 | 7.01 | 4.53 | 3.24 | 4.30 |
 
 The readback error meets 15% and misses the 8% stretch at ff_hot. The full-scale anchor at ff_hot (7.0 mV, against 3.1 mV before) and the zero anchor at 1.08 V, 125 C (-8.2 to -11.4 mV, against -4.8 to -7.3 mV) moved away from their targets. `vg` now settles 0.08 V lower at 1.08 V, 125 C, which takes the zero-loop amplifier further from its balanced point (entry 12). The cause of the full-scale shift at ff_hot was not found. It is not the output ripple of the smaller Cf, because Cf at 0.5 pF read 8.4 mV there (the same testbench at ff_hot, 2026-12-24). The sweep was not run at the other crossings, and no mismatch draw was run on these sizes.
+
+## 15 Full-scale anchor, power-down and hold from power-down (not landed)
+
+The line drivers below were built on the schematic in commits 2b390fc and 34e8723 and then taken back out, because the full-scale loop wrote no loops record at ss_cold with them. The cells are those of 25df8fb again. The measurement findings hold for the landed drivers as well.
+
+### 15.1 Cause of the full-scale anchor at ff_hot
+
+Symptom: the sweep testbench read the full-scale anchor 3.2 mV (schematic) and 4.25 mV (drawn core) from 0.65 V at ff_hot, against the 2 mV that the design aims at.
+
+Cause: a longer copy of the sweep deck at ff_hot, which holds 0.4 Vp until 3.6 us and averages in windows of 100 ns and 20 ns (schematic, 2026-12-24), splits it in two parts.
+
+| Part | Figure |
+|---|---|
+| main output, 2.7 to 2.8 us, less its settled value (2.9 to 3.6 us) | 1.3 mV, decaying with a time constant of 40 to 60 ns |
+| full-scale replica, settled, less 0.65 V | 3.08 mV |
+| full-scale amplifier output less its mirror level | -57 mV |
+| zero replica, settled, less 0.85 V | 1.1 mV |
+| zero amplifier output less its mirror level | -15 mV |
+
+The vp driver's resistive load needs 30 to 64 uA over the corners, so the amplifier output moves off its balanced level, and an amplifier gain near 19 turns that into the replica's offset. A scratch DC deck of ota5t alone (ideal 5 uA bias diode, output held at the mirror level) gave a DC gain of 30 to 40, from a gm of 21 to 34 uS and an output resistance of 0.75 to 1.6 Mohm, at tt, ss_cold and ff_hot with 0.65 and 0.85 V inputs. The rest is the main detector still settling in the sweep's window. Entry 14 concluded from the same 6.5 mV that the amplifier's balance was not the cause. That run measured the main output while it was still settling, so the conclusion does not hold.
+
+Fix, landed: the sweep, top and curve testbenches average the last 50 ns (120 tone periods) of each 200 ns step, where the main output is within 0.72 mV of its value 0.9 us later at ff_hot (break review, R3-19). The readback table was regenerated with these windows.
+
+Fix, not landed: vp_drive as the output stage of a two-stage amplifier, like vg_drive (six mirror units against six bias units, Miller compensation to `vp`, the resistor switched in during the hold only). The full-scale replica then sat 1.73 mV from its target at ff_hot with the amplifier output 33 mV below its mirror level, and 1.18 mV once the power-down pull-ups of section 15.3 were made long (steps testbench at ff_hot, schematic, 2026-12-24). The sweep at ff_hot with the new windows read the anchors at 1.22 and 2.53 mV, and 0.82 and 2.09 mV at ff, 1.08 V, 125 C.
+
+### 15.2 Power-down
+
+With `bias_en` low the driver gates float (design review, R3-7). A `standby` testbench (the core enabled for 1 us with the tones off, then disabled, supply current averaged 0.4 to 0.5 us later) read the following on the schematic (2026-12-24).
+
+| Drivers | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gates pulled to vdd while nbias is off | 15.9 uA | 17.9 uA | 27.9 uA |
+| the same, and `vg` pulled to 0 V | 0.20 uA | 0.10 uA | 6.65 uA |
+
+Without the pull-down the line keeps about 0.24 V for milliseconds through the 2 um by 2 um diode, and the three detectors conduct in weak inversion. At ff_hot the rest is the detectors' leakage.
+
+### 15.3 Hold from a true power-down state
+
+With the gates pulled up, start-up begins from the gates at vdd and the lines at 0 V. The startup testbench at ss_cold then read 1.64 and 1.98 us (schematic, 2026-12-24), against 1.09 and 1.64 us before, because the operating point at t = 0 had left the floating gates near their operating levels. A scratch copy of the deck showed two causes. The gate falling from vdd at the start of the hold kicks `vg` to -0.14 V through the Miller capacitor. And the pre-charge transmission gate sits at mid-rail, where both of its devices are nearly off at ss_cold, so the gate stayed 48 mV above the reference for the whole hold and the driver ran at about a fifth of its current.
+
+| Attempt | startup, ss_cold | startup, tt | startup, ff_hot | Other |
+|---|---|---|---|---|
+| reference on the gate, switched at the rails, at twice the mirror density | 0.89, 0.92 us | 1.22, 1.36 us | 1.20, 1.32 us | zero replica 2.08 mV at ff_hot, full-scale step 7.76% at ff_hot |
+| the same at the mirror density | 1.52, 1.78 us | 0.95, 0.99 us | 1.11, 1.06 us | |
+| line booster: a copy of the reference at twice the driver's current, switched onto the line | 1.39, 1.62 us | 0.84, 0.96 us | 1.13, 1.10 us | 1.17, 1.15 us at ss, 1.32 V, -40 C |
+
+The rail-switched reference left large devices on the amplifier output, which leak at ff and 125 C. The amplifier can supply an output current only through an input offset of I/gm, about 1 mV for each 22 nA. The off currents at VDS = 0.9 V from scratch DC decks at ff_hot (2026-12-24) are below. A 1 um by 1 um PMOS pull-up leaks under 1 nA, and the booster keeps the large devices off the amplifier output.
+
+| Device (W x L, um) | Off current at ff_hot |
+|---|---|
+| NMOS 16 x 1, ng=4 | 654 nA |
+| NMOS 4 x 1 | 164 nA |
+| NMOS 8 x 0.13 | 77 nA |
+| NMOS 4 x 0.13 | 31 nA |
+| NMOS 1 x 0.13 | 6.4 nA |
+| PMOS 16 x 0.13 | 112 nA |
+| PMOS 64 x 2, ng=8 | 27.7 nA |
+| PMOS 2 x 0.13 | 19.8 nA |
+| PMOS 1 x 1 | 0.47 nA |
+
+### 15.4 Why the candidate was not landed
+
+The loops testbench (schematic, 2026-12-24) with the two-stage vp driver read the results below. At ss_cold the full-scale output closed within 58 uV (2.4 pF) and 84 uV (3.6 pF) against the testbench's 50 uV, so both loop rows had no figure there. With the record moved to 5 to 9 us it closed within 59.5 uV at 3.6 pF. Without injection the full-scale output moved by only 20 uV from 4 to 8 us (time constant near 0.5 us), so the injection itself excites a slower mode, which was not found. The break review of the candidate (design review, R3-12 to R3-19) also found start-up 56 ns inside the 2 us limit at ff, 1.08 V, 125 C with the passives worst.
+
+| Miller capacitor of the vp driver | ff_hot | ff, 1.32 V, -40 C | ss_cold | ss, 1.32 V, -40 C |
+|---|---|---|---|---|
+| 2.4 pF | zero 91.5 deg at 1.19 MHz, full-scale 65.9 deg at 2.51 MHz | 89.9 deg, 69.6 deg | no record | 90.1 deg, 76.1 deg |
+| 3.6 pF | 90.8 deg at 1.56 MHz, 88.9 deg at 1.29 MHz | 84.5 deg, 87.1 deg | no record | 87.3 deg, 86.6 deg |
+
+A slower full-scale loop at ss_cold is the price of any integrating vp driver, because the full-scale replica's gain from `vp` is smallest there (entry 9). A driver that keeps the balanced amplifier output and still settles within the loops record at ss_cold is the next step.
+
+## 16 Loop amplifier gain and mirror mismatch (not landed)
+
+The runs below were made by a helper on the schematic, on the two-stage vp driver of entry 15 (branch point 2b390fc), and none of it was landed.
+
+Symptom: the mismatch table has the mirror threshold of each loop amplifier as the largest term of both anchors (1.25 mV each), because the weak-inversion mirror's gm is 2.3 times that of the long input pair. The amplifier's DC gain is only 30 to 40, so amplifier outputs that rest 15 to 33 mV from the mirror level leave 1.1 and 1.7 mV of replica offset in the sweep testbench at ff_hot.
+
+Cause: the pair's gm cannot be raised much at 0.85 V in. A scratch DC deck of ota5t alone (ideal 5 uA into a 4 um by 1 um diode, inputs at 0.85 and 0.65 V, output at the mirror level, 2026-12-24) gave the figures in the table below. A wider pair lowers its VGS, so the tail rises towards the output, which can sit no higher than the mirror level (0.55 V at ss_cold). In weak and moderate inversion VA is also only about 2 V at L = 4 um (entry 4), so the gain falls where gm rises. Gains and margins are taken at 0.85 V in, where the margin is the pair's VDS less VDS,sat, and the last column is the mirror's gm over the pair's at tt.
+
+| Pair (W x L, um) | Mirror (W x L, um) | Gain, tt | Gain, ss_cold | Margin, ss_cold (mV) | Gain, ff, 1.08 V, 125 C | Margin there (mV) | Pair gm at tt (uS) | Mirror gm over pair gm |
+|---|---|---|---|---|---|---|---|---|
+| 4 x 16 | 16 x 2, ng=2 | 32.5 | 23.8 | 33 | 18.4 | 51 | 28.8 | 2.34 |
+| 16 x 4 | 16 x 2, ng=2 | 26.2 | 3.8 | -41 | 2.5 | -81 | 96.4 | 0.77 |
+| 32 x 4 | 16 x 2, ng=2 | 23.6 | 1.1 | -69 | 1.0 | -117 | 121 | 0.62 |
+| 8 x 8 | 16 x 2, ng=2 | 30.8 | 12.7 | -7 | 8.6 | -21 | 55.9 | 1.28 |
+| 16 x 4 | 64 x 4, ng=8 | 28.7 | 18.0 | -2 | 9.0 | -26 | 96.5 | 0.98 |
+| 8 x 16 | 48 x 2, ng=6 | 35.8 | 30.9 | 53 | 25.4 | 85 | 41.2 | 2.47 |
+| 4 x 16 | 48 x 3, ng=6 | 36.4 | 31.6 | 72 | 25.6 | 107 | 28.9 | 2.97 |
+| 4 x 16 | 48 x 2, ng=6 | 33.6 | 30.6 | 88 | 24.0 | 133 | 28.9 | 3.36 |
+
+A pair three times stronger in gm therefore leaves the pair in triode at ss_cold and at the hot, low-supply crossing. A pair of twice the width (8 um by 16 um) keeps its margin only with a wider mirror, and then needs a larger Miller capacitance than its gm alone asks for. The table below gives the steps testbench (`signoff sim signoff/moudet.toml steps --schematic`, 2026-12-24) for each candidate. The runs at 1.32 V, -40 C are the own rows of each corner, and the moves at ss_cold are the part of each 5 mV step covered.
+
+| Candidate | Miller, vg and vp (pF) | ff_hot overshoot, zero and full-scale | ff, 1.32 V, -40 C | ss_cold moves (mV) |
+|---|---|---|---|---|
+| 4 x 16 pair, 16 x 2 mirror (2b390fc) | 2.4, 2.4 | 0.01%, 4.72% | 0.00%, 2.92% | 4.29, 4.86 |
+| 8 x 16 pair, 48 x 2 mirror | 3.5, 3.5 | 4.23%, 17.1% | 2.78%, 8.67% | 4.30, 4.87 |
+| 8 x 16 pair, 32 x 2 mirror | 3.5, 3.5 | 3.27%, 16.1% | 2.27%, 8.18% | 4.00, 4.87, no record |
+| 8 x 16 pair, 32 x 2 mirror | 4.7, 4.7 | 0.07%, 4.00% | 0.02%, 0.01% | not run |
+| 8 x 16 pair, 48 x 2 mirror | 4.7, 3.5 | 0.19%, 21.0% | 0.09%, 12.6% | 1.64, 4.87, no record |
+| 4 x 16 pair, 32 x 2 mirror | 3.5, 3.5 | 0.16%, 0.11% | 0.03%, 0.04% | not run |
+| 4 x 16 pair, 48 x 2 mirror | 2.4, 2.4 | 0.02%, 5.53% | 0.12%, 4.27% | 4.79, 4.87 |
+
+The ringing near 3.6 MHz at ff_hot belongs to the full-scale loop. It follows the vp driver's capacitance, not the vg driver's, and the zero output rings with it through `vp`. Scaled with gm (3.5 pF) the full-scale loop rings, and at 4.7 pF it is slowed at ss_cold, where the zero output already covers only 4.29 mV before any change. The twice larger pair gate (about 0.95 pF against 0.5 pF, beside Cf of 0.5 pF at the replica output) is the most likely cause of the lost phase, since the mirror and driver sizes moved the overshoot by 1 point only. It was not isolated further.
+
+Best candidate, not landed: the input pair keeps 4 um by 16 um and the mirror is 48 um by 2 um with six fingers (W/L 24, three times the area). Its balanced level rises by 55 mV at ss_cold, which gives the pair 88 mV of margin at 0.85 V in, against 33 mV, and raises the gain at 0.85 V in from 23.8 to 30.6 at ss_cold and from 18.4 to 24.0 at ff, 1.08 V, 125 C. Both drivers and the pre-charge references copied the new mirror. The pre-charge references carried six units (vg_drive) and eight units (vp_drive), because the drivers' gates are three times larger. Both Miller capacitors stayed at 2.4 pF.
+
+The deeper weak inversion raises the mirror's gm over the pair's from 2.34 to 3.36, so the mirror's input-referred offset falls less than its area alone would give. A perturbation run of the mismatch testbench at tt (`signoff sim benches/mismatch.toml mismatch --corner tt --samples 0 --schematic --at mirror_zero=2`, against `--at mn_main=0`, 2026-12-24) reads -3.31 mV/mV at the zero anchor, against -2.26 mV/mV, and with one sigma of 0.225 mV a mirror term of 1.05 mV, against 1.25 mV. With every other term of the table unchanged the zero anchor's sum becomes about 1.75 mV, against 1.87 mV. `make mismatch` was not run on these sizes, so the table is not regenerated.
+
+It was not landed, because it loses the same ss_cold loops record as entry 15 and moves the anchors at ff_hot away from their targets. The table gives the other runs on these sizes (schematic, no mismatch, 2026-12-24).
+
+| Run | Figure | Result |
+|---|---|---|
+| loops at ff_hot | zero loop, full-scale loop | 91.3 deg at 1.18 MHz, 64.9 deg at 2.43 MHz |
+| | at ff, 1.32 V, -40 C | 90.0 deg at 1.51 MHz, 68.8 deg at 2.55 MHz |
+| loops at ss_cold | both loops | no record, the full-scale output closed within 58 uV against 50 uV |
+| | at ss, 1.32 V, -40 C | 90.3 deg at 1.03 MHz, 75.2 deg at 1.51 MHz |
+| startup at ss_cold | zero and full-scale anchors settled | 1.24 us, 1.52 us |
+| sweep at ff_hot | zero and full-scale anchors | 1.53 mV, 2.68 mV (2b390fc 1.22 mV, 2.53 mV) |
+| | at ff, 1.08 V, 125 C | 1.23 mV, 2.32 mV (2b390fc 0.82 mV, 2.09 mV) |
+| sweep at ss_cold | zero and full-scale anchors | 0.31 mV, 0.27 mV |
+| | at ss, 1.08 V, 125 C | 0.26 mV, 0.97 mV |
+
+The full-scale loop at ff_hot stays 0.05 deg short of the 65 deg that the design aims at, and the anchors at ff_hot moved 0.15 to 0.4 mV away from their targets. The steps testbench at tt and a loops run on 2b390fc at the same corners were not run.
+
+## 17 Whole-macro step count
+
+A whole-macro run took about 2.2 times the steps of the core per simulated microsecond, also with the controller's clock stopped, the bridges alone, or slower clock edges (scratch copies of the startup deck at tt, 0.6 us, 2026-12-24). ngspice lowers the truncation-error tolerance from 7 to `xtrtol`, 1 by default, whenever XSPICE event instances are present. The startup, top and power testbenches now set `xtrtol` to 7, the value every core testbench runs at. A startup run at tt then took 108k time points against 244k, and read 0.996 and 1.102 us against 0.998 and 1.113 us, with the settled outputs within 0.012 mV.
