@@ -155,12 +155,15 @@ gives each case and where it stands.
        widened at the same resistance. Larger NMOS, load PMOS and mirror
        areas, which the table needs for a sigma of 1.8 mV, made the
        full-scale loop ring at ff_hot, so they wait for that loop's
-       revision. With the vg driver of R3-2 the drawn core reads, as
-       mean plus 3 sigma, 4.65 and 7.61 mV on the locked draw (sigma 1.47
-       and 1.67 mV) and 6.09 and 7.04 mV with seed 7 (sigma 1.96 and 1.59
-       mV), so both rows are met on both draws, but the zero anchor's sigma
-       misses 1.8 mV on the second draw (``signoff sim`` sweep at tt,
-       2026-12-24).
+       revision. With the vg driver of R3-2 and the sweep's last-50-ns
+       windows the drawn core reads, as the 3-sigma bound, 4.65 and 7.12
+       mV on the locked draw (sigma 1.47 and 1.70 mV, CI run of da65f77)
+       and 6.10 and 6.51 mV with seed 7 (sigma 1.96 and 1.61 mV,
+       ``signoff sim`` sweep at tt, 2026-12-24), so both rows are met on
+       both draws, but the zero anchor's sigma misses 1.8 mV on the
+       second draw. A loop amplifier with a three times larger mirror cut
+       the mirror's term from 1.25 to 1.05 mV but was not landed (core
+       notes, entry 16).
      - ``zero_anchor_mismatch`` and ``full_anchor_mismatch`` on the
        extracted core, and the draws recorded in the mismatch notes.
    * - R3-2
@@ -285,7 +288,8 @@ startup and core testbenches). The table adds its findings.
        20 ns, and the loop's tail stays under 0.33 mV and is gone by
        300 ns. The main detector's own settling (0.9 to 2.7 mV at 100 ns)
        is larger and predates the change.
-     - The sweep testbench's windows, 100 to 200 ns after each step.
+     - The sweep testbench's windows, the last 50 ns of each 200 ns
+       step (core notes, entry 15.1).
    * - R3-11
      - Headroom of the driver and the sink over the span of ``vg``, and
        start-up and re-enable at the crossings.

@@ -30,7 +30,9 @@ uW built-in on-chip auto-calibrating RF amplitude detector in 65 nm CMOS"
 
 ## 1 Results
 
-The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit cfa0070, started on 2026-12-24 with an empty HOME on this machine's 8 cores. It ended with exit code 0 after 3750 s, while other simulations shared the machine for part of the time. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` ended in SIGNOFF PASS. `signoff/moudet.toml` and `signoff/operating_point.toml` ended in SIGNOFF OPEN, because the rows that miss stand on `signoff/pending` with their figures and reasons: the model and the controller's flow, which are not built yet, the crest margin, and the load margin, which is out of reach with this load (core notes, entry 14). Two faults still to be planted, three open findings of the design review (R3-7 to R3-9) and one crossing miss are listed there as well. The readback curve was regenerated after that run (commit 1d1ff7c), which moved its table by at most 0.46 mV, and the test pin's figure is now taken as printed (commit 843452b onwards). With the new curve the sweep on the drawn core reads 11.45% at ff_hot and 7.63% at ss_cold, and the stretch figure 8.18% at ff_hot (`signoff sim signoff/moudet.toml sweep --corner ff_hot,ss_cold --samples 0`, 2026-12-24), so no row changes its status.
+The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit da65f77, started on 2026-12-24 with an empty HOME on this machine's 8 cores, with no other simulation running. It ended with exit code 0 after 38 min 41 s, and `time` counted 198.0 CPU-minutes of user time and 1.2 of system time for the whole run. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` ended in SIGNOFF PASS. `signoff/moudet.toml` and `signoff/operating_point.toml` ended in SIGNOFF OPEN, because the rows that miss stand on `signoff/pending` with their figures and reasons: the model and the controller's flow, which are not built yet, the crest margin, and the load margin, which is out of reach with this load (core notes, entry 14). Two faults still to be planted and three open findings of the design review (R3-7 to R3-9) are listed there as well.
+
+Since the run of cfa0070 the sweep, top and curve testbenches average the last 50 ns of each amplitude step, where the main output has settled (core notes, entry 15.1), and the readback curve was regenerated with those windows. The whole-macro testbenches run at `xtrtol` 7 (core notes, entry 17). A revision of both line drivers, which cut the power-down current to at most 6.65 uA and the full-scale replica's offset at ff_hot from 3.1 to 1.2 mV, was built and taken back out, because its full-scale loop wrote no loops record at ss_cold (core notes, entry 15, and design review R3-12 to R3-19). The circuits are those of cfa0070.
 
 ### 1.1 The macro
 
@@ -38,16 +40,16 @@ The table gives the binding rows and the main rows of the project's own.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| readback error, 0.2 to 0.4 Vp | at most 15 % | 11.15 % | ff_hot | met, drawn core |
-| the same, 20 mismatch samples | at most 15 % | 2.76 % | tt | met, drawn core |
-| readback error, 0.25 to 0.4 Vp (stretch) | at most 8 % | 8.0007 % | ff_hot | missed by 0.0007 point, drawn core (stretch) |
-| the same, 20 mismatch samples (stretch) | at most 8 % | 1.51 % | tt | met, drawn core |
+| readback error, 0.2 to 0.4 Vp | at most 15 % | 11.16 % | ff_hot | met, drawn core |
+| the same, 20 mismatch samples | at most 15 % | 2.77 % | tt | met, drawn core |
+| readback error, 0.25 to 0.4 Vp (stretch) | at most 8 % | 8.08 % | ff_hot | missed, drawn core (stretch) |
+| the same, 20 mismatch samples (stretch) | at most 8 % | 1.62 % | tt | met, drawn core |
 | output with no input, less 0.85 V | within 8 mV | 0.66 mV | ff_hot | met, drawn core |
 | the same, mean and 3 sigma of 20 samples | within 8 mV | 4.65 mV | tt | met, drawn core |
-| output at 0.4 Vp, less 0.65 V | within 8 mV | 4.25 mV | ff_hot | met, drawn core |
-| the same, mean and 3 sigma of 20 samples | within 8 mV | 7.61 mV | tt | met, drawn core |
-| zero anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 0.83 mV | ss | met, drawn core |
-| full-scale anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 2.45 mV | ff | met, drawn core |
+| output at 0.4 Vp, less 0.65 V | within 8 mV | 3.10 mV | ff_hot | met, drawn core |
+| the same, mean and 3 sigma of 20 samples | within 8 mV | 7.12 mV | tt | met, drawn core |
+| zero anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 0.81 mV | ss | met, drawn core |
+| full-scale anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 1.57 mV | ff | met, drawn core |
 | zero loop phase margin | at least 55 deg | 62.5 deg at 2.65 MHz | ff_hot | met, drawn core |
 | full-scale loop phase margin | at least 55 deg | 81.7 deg at 1.37 MHz | ff_hot | met, drawn core |
 | both loops at ff, 1.32 V, -40 C | at least 55 deg | 72.1 and 76.4 deg | ff | met, drawn core |
@@ -59,34 +61,45 @@ The table gives the binding rows and the main rows of the project's own.
 | test pin against the selected node, 50 pF | at most 10 mV | 0.62 mV | ss_cold | met |
 | the same, 30 mismatch samples | at most 10 mV | 3.93 mV | tt | met |
 | test buffer as a follower into 50 pF | at least 55 deg | 73.7 deg | ff_hot | met |
-| supply power, buffer on | at most 400 uW | 322.5 uW | tt | met, drawn core |
-| enable through the logic, two amplitudes, whole macro | at most 15 % | 11.66 % | ff_hot | met, drawn core (4.56 % at tt) |
+| supply power, buffer on | at most 400 uW | 322.7 uW | tt | met, drawn core |
+| enable through the logic, two amplitudes, whole macro | at most 15 % | 11.00 % | ff_hot | met, drawn core (4.38 % at tt) |
 | bias generator start-up from enable and from the rails | at most 200 ns | 75.9 ns | ff_hot | met |
 | nbias unit current | 2.5 to 10 uA | 3.13 to 7.94 uA | | met |
 | lock threshold and release | 40 to 180 mV, at least 20 mV | 76.5 to 162.2, 62.4 mV | | met |
 | controller through d_cosim: outputs toggled, hold release | 0 missing, at most 600 ns | 0, 513 ns | | met |
 
-A second mismatch draw of the drawn core (`signoff sim signoff/moudet.toml sweep --corner tt --seed 7`, 2026-12-24) read 6.09 mV (zero anchor, sigma 1.96 mV) and 7.04 mV (full-scale anchor, sigma 1.59 mV) as mean and 3 sigma, against 4.65 and 7.61 mV (sigma 1.47 and 1.67 mV) on the locked draw. The full-scale anchor keeps less than 1 mV of margin on both draws, and the zero anchor's sigma misses the 1.8 mV that the mismatch notes aim at on the second draw.
+A second mismatch draw of the drawn core (`signoff sim signoff/moudet.toml sweep --corner tt --seed 7`, 2026-12-24, commit da65f77) read 6.10 mV (zero anchor, mean 0.21 mV, sigma 1.96 mV) and 6.51 mV (full-scale anchor, mean 1.68 mV, sigma 1.61 mV) as the 3-sigma bound, against 4.65 and 7.12 mV (sigma 1.47 and 1.70 mV) on the locked draw. Both rows are met on both draws, the full-scale anchor by 0.9 mV on the locked draw, and the zero anchor's sigma misses the 1.8 mV that the mismatch notes aim at on the second draw.
 
 ### 1.2 Drawn against schematic
 
-The table compares the `sweep` figures of the drawn, extracted core (the clone's run) with the schematic (`signoff sim signoff/moudet.toml sweep --corner tt,ss_cold,ff_hot --samples 0 --schematic`, 2026-12-24, same commit). The schematic's mismatch run was not made for this design, so its mismatch column is empty.
+The table compares the `sweep` figures of the drawn, extracted core (the clone's run) with the schematic (`signoff sim signoff/moudet.toml sweep --corner tt,ss_cold,ff_hot --samples 0 --schematic`, 2026-12-24, commit da65f77). The schematic's mismatch run was not made for this commit, so its mismatch column is empty.
 
 | Figure | Corner | Schematic | Drawn |
 |---|---|---|---|
-| readback error, 0.2 to 0.4 Vp (%) | tt | 0.17 | 0.21 |
-| | ss_cold | 7.53 | 7.87 |
-| | ff_hot | 10.87 | 11.15 |
+| readback error, 0.2 to 0.4 Vp (%) | tt | 0.29 | 0.23 |
+| | ss_cold | 7.40 | 7.80 |
+| | ff_hot | 11.00 | 11.16 |
 | zero anchor less 0.85 V (mV) | tt | 0.26 | 0.23 |
-| | ss_cold | 0.08 | 0.02 |
+| | ss_cold | 0.09 | 0.03 |
 | | ff_hot | 0.68 | 0.66 |
-| full-scale anchor less 0.65 V (mV) | tt | 1.46 | 1.79 |
-| | ss_cold | 1.15 | 1.37 |
-| | ff_hot | 3.21 | 4.25 |
+| full-scale anchor less 0.65 V (mV) | tt | 1.00 | 1.20 |
+| | ss_cold | 0.90 | 0.94 |
+| | ff_hot | 2.35 | 3.10 |
+| full-scale anchor at 1.08 V, 125 C (mV) | ff | 1.36 | 1.57 |
 | zero anchor, mean / sigma / 3-sigma bound (mV) | tt, mismatch | not run | 0.24 / 1.47 / 4.65 (20 samples) |
-| full-scale anchor, mean / sigma / 3-sigma bound (mV) | tt, mismatch | not run | 2.61 / 1.67 / 7.61 (20 samples) |
+| full-scale anchor, mean / sigma / 3-sigma bound (mV) | tt, mismatch | not run | 2.03 / 1.70 / 7.12 (20 samples) |
 
-The drawn array moves the full-scale anchor up by 0.2 to 1.0 mV and the readback error by at most 0.3 point.
+The drawn array moves the full-scale anchor up by up to 0.75 mV and the readback error by at most 0.4 point. The full-scale anchor's systematic part at ff_hot is still above the 2 mV that the design aims at (core notes, entry 15.1). With worst-case passives at ff, 1.08 V, 125 C the schematic now reads it at 1.82 mV (`signoff sim benches/crossings.toml sweep --corner ff_hot_passives_worst --at vdd=1.08 --at temp=125 --samples 0 --schematic`, 2026-12-24), against 2.59 mV in the crossing record, whose windows came before the change.
+
+The loops testbench was also run on the drawn core at five corners of supply and temperature beyond the locked ones (`signoff sim signoff/moudet.toml loops` with `--corner` and `--at`, 2026-12-24, the cells of da65f77). The zero loop keeps 65.8 to 85.7 degrees and the full-scale loop 76.0 to 112.2 degrees. At ff, 1.08 V, -40 C, which is not one of the eight crossings of `make crossings`, the full-scale output was still moving more than 50 uV over the record, so that run has no figure and stands on `signoff/pending`.
+
+| Corner | Zero loop | Full-scale loop |
+|---|---|---|
+| ss, 1.32 V, -40 C | 85.7 deg at 1.46 MHz | 76.0 deg at 1.44 MHz |
+| ss, 1.08 V, 125 C | 75.8 deg at 1.12 MHz | 89.1 deg at 0.37 MHz |
+| ss, 1.32 V, 125 C | 68.8 deg at 0.69 MHz | 112.2 deg at 0.97 MHz |
+| ff, 1.08 V, 125 C | 65.8 deg at 1.86 MHz | 88.9 deg at 0.64 MHz |
+| ff, 1.08 V, -40 C | no record | no record |
 
 ### 1.3 The drawn array and the operating-point rules
 
@@ -105,21 +118,21 @@ The drawn array is shown below (`make layout`). The main detector and the full-s
 
 ### 1.4 CPU time
 
-The whole check is over the 200 CPU-minute target. The table gives each testbench's share of the clone's run, counted by `python3 -m moudet.runtime build/signoff/*` from the run folders. It brackets each run by wall time, and the machine was shared for part of the run, so the figures are upper bounds.
+The clone's run took 38 min 41 s on 8 cores, over the 30 minutes that CI aims at, and `time` counted 199.2 CPU-minutes (198.0 user, 1.2 system) for the whole of `.ci/run`, within the 200 CPU-minute target with no margin. On a 2-core machine that is about 100 minutes of simulation. The table gives each testbench's share, counted by `python3 -m moudet.runtime build/signoff/*` from the run folders. It brackets each run by wall time, with no other simulation on the machine.
 
 | Testbench | Runs | CPU minutes |
 |---|---|---|
-| sweep | 25 | 110.0 |
-| loops | 4 | 86.0 |
-| startup | 3 | 41.2 |
-| top | 3 | 37.4 |
-| steps | 4 | 26.2 |
-| op | 3 | 13.2 |
-| power | 1 | 10.0 |
-| match, testpin, bias, lock, ctrl_smoke, buffer | 51 | 5.5 |
-| total | 94 | 329.5 |
+| sweep | 25 | 76.0 |
+| loops | 4 | 65.8 |
+| steps | 4 | 21.2 |
+| startup | 3 | 11.8 |
+| top | 3 | 11.1 |
+| op | 3 | 6.3 |
+| power | 1 | 3.0 |
+| match, testpin, bias, lock, ctrl_smoke, buffer | 51 | 2.5 |
+| total | 94 | 197.7 |
 
-The step limit of every core and whole-macro testbench is now 30 ps, which saved 22% of a sweep run (loops notes, section 5). A loops run with 30 ps and a record from 3 us took 26% less time, but the record was moved back to 4 us, and the step limit alone was not timed on the loops testbench. The loops record still starts at 4 us, because the coupled pair's slow mode at ss_cold leaves the full-scale output moving by more than 50 uV over a record from 3 us.
+The whole-macro testbenches (startup, top, power) took 26 CPU-minutes against 89 in the run of cfa0070, because they now run at `xtrtol` 7 (core notes, entry 17). The loops record still starts at 4 us, because the coupled pair's slow mode at ss_cold leaves the full-scale output moving by more than 50 uV over a record from 3 us (loops notes, section 5). The model, the controller's flow and the abuse records are not built yet and will add to the run.
 
 ## 2 Use
 
