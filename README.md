@@ -132,7 +132,7 @@ The clone's run took 38 min 41 s on 8 cores, over the 30 minutes that CI aims at
 | match, testpin, bias, lock, ctrl_smoke, buffer | 51 | 2.5 |
 | total | 94 | 197.7 |
 
-The whole-macro testbenches (startup, top, power) took 26 CPU-minutes against 89 in the run of cfa0070, because they now run at `xtrtol` 7 (core notes, entry 17). The loops record still starts at 4 us, because the coupled pair's slow mode at ss_cold leaves the full-scale output moving by more than 50 uV over a record from 3 us (loops notes, section 5). The model, the controller's flow and the abuse records are not built yet and will add to the run.
+The whole-macro testbenches (startup, top, power) took 26 CPU-minutes, against 89 in the run of cfa0070, whose figures are upper bounds from a shared machine. They now run at `xtrtol` 7, which cut a startup run at tt from 244k to 108k time points (core notes, entry 17). The loops record still starts at 4 us, because the coupled pair's slow mode at ss_cold leaves the full-scale output moving by more than 50 uV over a record from 3 us (loops notes, section 5). The model, the controller's flow and the abuse records are not built yet and will add to the run.
 
 ## 2 Use
 

@@ -239,7 +239,7 @@ Cause: a longer copy of the sweep deck at ff_hot, which holds 0.4 Vp until 3.6 u
 
 The vp driver's resistive load needs 30 to 64 uA over the corners, so the amplifier output moves off its balanced level, and an amplifier gain near 19 turns that into the replica's offset. A scratch DC deck of ota5t alone (ideal 5 uA bias diode, output held at the mirror level) gave a DC gain of 30 to 40, from a gm of 21 to 34 uS and an output resistance of 0.75 to 1.6 Mohm, at tt, ss_cold and ff_hot with 0.65 and 0.85 V inputs. The rest is the main detector still settling in the sweep's window. Entry 14 concluded from the same 6.5 mV that the amplifier's balance was not the cause. That run measured the main output while it was still settling, so the conclusion does not hold.
 
-Fix, landed: the sweep, top and curve testbenches average the last 50 ns (120 tone periods) of each 200 ns step, where the main output is within 0.72 mV of its value 0.9 us later at ff_hot (break review, R3-19). The readback table was regenerated with these windows.
+Fix, landed: the sweep, top and curve testbenches average the last 50 ns (120 tone periods) of each 200 ns step, where the main output was within 0.72 mV of its value 0.9 us later at ff_hot with the candidate drivers of section 15.3 (break review, R3-19). That check was not repeated with the landed drivers. The readback table was regenerated with these windows.
 
 Fix, not landed: vp_drive as the output stage of a two-stage amplifier, like vg_drive (six mirror units against six bias units, Miller compensation to `vp`, the resistor switched in during the hold only). The full-scale replica then sat 1.73 mV from its target at ff_hot with the amplifier output 33 mV below its mirror level, and 1.18 mV once the power-down pull-ups of section 15.3 were made long (steps testbench at ff_hot, schematic, 2026-12-24). The sweep at ff_hot with the new windows read the anchors at 1.22 and 2.53 mV, and 0.82 and 2.09 mV at ff, 1.08 V, 125 C.
 
