@@ -13,7 +13,7 @@ VENV       := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON     ?= python3
 
-.PHONY: all sweep test unit signoff curve crossings mismatch layout extract venv clean
+.PHONY: all sweep test unit signoff curve crossings mismatch abuse plots layout extract venv clean
 
 all: sweep
 
@@ -51,6 +51,31 @@ JOBS             ?= 4
 
 crossings: venv rtl
 	$(PYTHON) -m moudet.crossings $(CROSSING_BENCHES) -j $(JOBS)
+
+#----------------------------------------------------------------------
+# Abuse records, outside CI, recorded in doc/abuse.md
+#----------------------------------------------------------------------
+
+ABUSE_RUNS := tone_late:tt test_sel:tt en_toggle:tt tone_lost:tt,ss_cold overdrive:tt,ss_cold
+RUN_NAME    = make $@, $(shell date -u +%Y-%m-%d), commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells circuit benches moudet || echo -dirty)
+
+abuse: venv rtl extract
+	@for run in $(ABUSE_RUNS); do \
+	    bench=$${run%%:*}; corners=$${run#*:}; \
+	    $(SIGNOFF) sim benches/abuse.toml $$bench --corner $$corners --samples 0 -j $(JOBS) \
+	        --out build/abuse/$$bench || exit 1; \
+	done
+	$(PYTHON) -m moudet.abuse build/abuse --run "$(RUN_NAME)" -o doc/abuse.md
+
+#----------------------------------------------------------------------
+# Datasheet curves from the run folders of the whole check
+#----------------------------------------------------------------------
+
+PLOT_RUN ?= build/signoff/moudet
+
+plots: venv
+	$(VENV)/bin/python -m pip install -q -e ".[plots]"
+	$(PYTHON) -m moudet.plots $(PLOT_RUN) --run "$(RUN_NAME), from $(PLOT_RUN)" -o doc/plots
 
 #----------------------------------------------------------------------
 # Python environment

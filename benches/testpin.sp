@@ -61,6 +61,7 @@ Xwire_pin test_pin  0  cparasitic c=50f
 .control
 save v(test_pin) v(out) v(vg) v(vp) v(mux)
 tran 10n 64u 0 20n
+wrdata testpin.txt v(test_pin) v(out) v(vg) v(vp)
 
 * pin against node at the end of each window
 let miss_vg = v(test_pin) - v(vg)

@@ -12,39 +12,36 @@ The blocks are placed from left to right in the order of the table. The pattern 
 |---|---|---|---|---|
 | Rb | rppd | 2 in series | w = 1 um, l = 13.5 um | ABC |
 | NMOS | sg13_lv_nmos | 4 in parallel | w = 10 um, l = 1 um, ng = 2 | ABCCBA |
-| Rs | rppd | 4 in series | w = 2 um, l = 19.25 um | ABCCBA |
+| Rs | rppd | 4 in series | w = 6 um, l = 57.75 um | ABCCBA |
 | Rf | rppd | 4 in series | w = 1 um, l = 9.5 um | ABCCBA |
-| Rl | rppd | 4 in series | w = 2 um, l = 13.6 um | ABCCBA |
+| Rl | rppd | 4 in series | w = 4 um, l = 27.2 um | ABCCBA |
 | PMOS | sg13_lv_pmos | 2 in parallel | w = 6 um, l = 2 um, ng = 1 | ABC |
 
 The sizes are the constants at the top of the script. A MOS unit must keep the schematic's finger width, so the unit count of a MOS block must divide its `ng`, and the script stops otherwise (entry 3.1). A trial with Rs at 60 um, Rl at 1.5 um by 40 um and the PMOS at 16 um by 1.5 um with `ng = 4` in four units, changed only in that table and in a scratch copy of the schematic, passed DRC and LVS (`signoff run signoff/det_array.toml --only drc,lvs,pex`, 2026-12-23).
 
 ## 2 Results
 
-The figures below are from `signoff run signoff/det_array.toml` on 2026-12-23 (SIGNOFF PASS, 38 s of wall time on this machine, 1 min 54 s of CPU).
+The figures below are from `signoff run signoff/det_array.toml -v` on 2026-12-24 at commit abf1c57 (SIGNOFF PASS, 2 min 20 s of wall time and 5.1 CPU-minutes with other simulations running on the machine). The unit sizes are those of section 1, as `make layout` drew them in that run.
 
 | Item | Figure |
 |---|---|
-| Area | 196.4 um by 151.3 um, 29,723 um2 |
-| DRC, kit deck | no violation |
+| Area | 228.7 um by 228.3 um, 52,224 um2 |
+| DRC, kit deck | no violation (density and antenna rules not run) |
 | LVS | 32 devices and 9 ports match |
-| Wiring capacitance, whole cell | 746 fF |
-| Gate wiring, main and full-scale | 31.2 fF and 31.7 fF |
-| Drain wiring, main and full-scale | 42.8 fF and 42.6 fF |
-| Gate wiring, zero replica | 64.3 fF |
+| Wiring capacitance, whole cell | 1617 fF |
 | Planted fault (lost gate stub on one main NMOS unit) | caught by lvs |
-
-The gate and drain figures are summed from the coupling capacitors of `build/signoff/det_array/netlists/det_array.spice`. The zero replica's gate carries twice the wiring of the others, because its coupling capacitor sits in the last column, far from its Rb and NMOS units.
 
 The match testbench (`benches/det_array.sp`) holds `vg` at 0.6 V and `vp` at 0.37 V through 10 kohm and compares the main output with the zero replica's at no input and with the full-scale replica's at 0.4 Vp on both inputs behind 50 ohm. Its limit of 2 mV is a quarter of the 8 mV window of the anchor rows. The table gives the extracted figures of the same run.
 
 | Corner | Main less zero replica, no input | Main less full-scale replica, 0.4 Vp | Main output, no input | Main output, 0.4 Vp |
 |---|---|---|---|---|
-| tt | -0.0002 mV | -0.0052 mV | 0.857 V | 0.664 V |
-| ss_cold | -0.0002 mV | -0.0488 mV | 0.759 V | 0.233 V |
-| ff_hot | -0.0003 mV | -0.0018 mV | 0.894 V | 0.757 V |
+| tt | -0.0002 mV | -0.0644 mV | 0.856 V | 0.666 V |
+| ss_cold | -0.0003 mV | -0.2285 mV | 0.758 V | 0.239 V |
+| ff_hot | -0.0002 mV | -0.0212 mV | 0.894 V | 0.759 V |
 
 The lines are held at their typical-corner levels at every corner, so at ss_cold and ff_hot the outputs sit away from the anchors the loops would set.
+
+Every core and whole-macro testbench of `signoff/moudet.toml` simulates this array as drawn, through `make extract` (the extraction notes give the finger merge), and the readback curve is regenerated from the extracted core by `make curve`. Only `signoff/operating_point.toml` still reads the schematic, because its rules probe devices by their schematic names.
 
 ## 3 Failures met
 
@@ -62,7 +59,7 @@ Symptom: at tt and 0.4 Vp the extracted main output reads 0.664 V against 0.655 
 
 Cause: not separated. The candidates are the NMOS simulated finger by finger in RF mode, with more gate capacitance, and about 30 fF of wiring on each gate and 40 fF on each drain.
 
-Fix: none in det_array. All three detectors move alike, so the loops still calibrate the replicas, but the readback curve is taken from the schematic. The core has not been run with the drawn array.
+Fix: none in det_array. All three detectors move alike, so the loops still calibrate the replicas. The readback curve was later regenerated from the extracted core, and every core testbench now runs the drawn array (section 2).
 
 ### 3.3 Metal2 notches between close stubs
 
