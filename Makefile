@@ -18,6 +18,7 @@ PYTHON     ?= python3
 all: sweep
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 #----------------------------------------------------------------------
 # Main job: typical-corner sweep and readback
