@@ -422,3 +422,75 @@ R3-15, which concerns the amplifier alone.
        to 0.19 mV from its value 0.9 us after the step at 0.2 to 0.3 Vp,
        and 0.72 mV at 0.4 Vp, below 0.2% of readback error.
      - The sweep rows.
+
+4 Findings of the fourth review
+-------------------------------
+
+The macro was reviewed once more for the parts of the specification that
+were still missing: the model, the controller's flow, the planted faults,
+the datasheet and the cost of the whole check. The table gives each case
+and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The whole check took 198 to 225 CPU-minutes before the model, its
+       planted fault and the flow were added, which would take it past
+       200 CPU-minutes and past two hours on a 2-core machine.
+     - high
+     - The loops testbench shares one settle between its two injections,
+       the sweep's settle is cut where no slow mode occurs, and the step
+       testbench starts its first step earlier. No row, sample count or
+       corner was eased.
+     - The fresh-clone ``.ci/run`` under ``time`` and the CPU table of
+       the README, section 1.
+   * - R4-2
+     - The layout notes described an earlier array (196 by 151 um,
+       resistor units 2 um wide) and said that the core had not been run
+       with the drawn array.
+     - medium
+     - The notes now give the landed unit sizes, the area of 228.7 by
+       228.3 um and the extraction figures of a run of the landed script,
+       and say that every core testbench runs the drawn array.
+     - ``signoff run signoff/det_array.toml`` (layout notes, section 2).
+   * - R4-3
+     - A user of the datasheet needs the power-down current and the
+       late-tone behaviour, which are open own rows (R3-7, R3-9).
+     - medium
+     - Both appear in the datasheet and the abuse records as measured,
+       and unmet where they are unmet.
+     - ``make abuse`` (the abuse records) and the datasheet, section 4.
+   * - R4-4
+     - A model fault planted in det_array's schematic would be simulated
+       nowhere, because every testbench takes det_array from its
+       extraction, so the fault would read as not caught.
+     - high
+     - The circuit fault that moves a figure of the model is planted in
+       the loop amplifier, which every core testbench simulates on its
+       schematic.
+     - ``fault_circuit_model``, caught by ``model_agreement``.
+   * - R4-5
+     - The flow's stock reports give one worst slack over both corners,
+       and the platform applies no derate.
+     - low
+     - The 5% derate is set in the SDC, and a last OpenROAD step on the
+       routed design reports setup and hold slack at each corner apart.
+     - The ``flow`` testbench and its rows ``flow_slack_slow`` and
+       ``flow_slack_fast``.
+   * - R4-6
+     - A fit at each corner sees one temperature, so the model's
+       temperature laws would go unfitted while the temperature record
+       relies on them.
+     - low
+     - The model testbench repeats its DC runs of det_array at -40, 27 and
+       125 C at every corner and fits the temperature laws of VT0, Ispec
+       and the resistors from them.
+     - ``make temperature``, which compares the model with one transistor
+       run at 1.08 V and 125 C.

@@ -22,7 +22,10 @@ LOGIC_SIGNALS = ("ready", "lock")
 # record, corner, what it does
 RECORDS = (
     ("tone_late", "tt",      "whole macro, reference tone absent at enable and arriving 3 us late"),
-    ("test_sel",  "tt",      "whole macro, test_sel cycled 1, 2, 3, 0 with the loops running"),
+    ("test_sel",  "tt",      "whole macro, test_sel cycled 1, 2, 3, 0 with the loops running. Each code is "
+                             "held for 1.5 us, less than the 10 us in which the specification lets the test "
+                             "pin settle, so the test-pin figure is the error left at the end of that window "
+                             "and the testpin testbench gives the settled error"),
     ("en_toggle", "tt",      "whole macro, en dropped for 300 ns mid-settle and raised again"),
     ("tone_lost", "tt",      "core, reference tone lost for 1 us and returning"),
     ("tone_lost", "ss_cold", "core, reference tone lost for 1 us and returning"),
@@ -117,7 +120,7 @@ def settling(time, value, start, end, target):
     if start < time[0] - EDGE_S or end > time[-1] + EDGE_S:
         raise MeasureError(f"record of {time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us does not cover "
                            f"{start * 1e6:.4g} to {end * 1e6:.4g} us")
-    end = min(end, time[-1])
+    end = min(end, time[-1]) - EDGE_S
     final = mean_between(time, value, end - FINAL_S, end)
 
     inside = (time >= start) & (time <= end)
@@ -218,7 +221,9 @@ def _settling_text(name, settle):
 
 def report_record(name, corner, what, results):
     lines = [f"### {name} at {corner}", "", f"The record runs the {what}.", "",
-             "| Event | From (us) | To (us) | Outputs | ready | lock | Test pin |",
+             "The table gives, for each event, the outputs' recovery, the edges of `ready` and `lock`, "
+             "and the test pin less the selected node at the end of the event's window.", "",
+             "| Event | From (us) | To (us) | Outputs | ready | lock | Test pin at the end |",
              "|---|---|---|---|---|---|---|"]
     for result in results:
         event = result.event
