@@ -13,7 +13,7 @@ VENV       := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON     ?= python3
 
-.PHONY: all sweep test unit signoff curve crossings mismatch layout extract venv clean
+.PHONY: all sweep test unit signoff curve crossings mismatch model linearity temperature layout extract venv clean
 
 all: sweep
 
@@ -53,6 +53,34 @@ crossings: venv rtl
 	$(PYTHON) -m moudet.crossings $(CROSSING_BENCHES) -j $(JOBS)
 
 #----------------------------------------------------------------------
+# Verilog-A model of the calibrated core
+#----------------------------------------------------------------------
+
+model: build/model/moudet.osdi
+
+build/model/moudet.osdi: model/moudet.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+#----------------------------------------------------------------------
+# Records from the model, outside CI, in doc/linearity.md and
+# doc/temperature.md
+#----------------------------------------------------------------------
+# The sweeps take the fitted parameters of a model bench run, made here
+# at the three locked corners unless MODEL_RUN names another one.
+
+MODEL_RUN ?= build/sim-model/spec/model
+
+$(MODEL_RUN)/tt/model_params.txt:
+	$(SIGNOFF) sim signoff/moudet.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/sim-model
+
+linearity: venv model $(MODEL_RUN)/tt/model_params.txt
+	$(PYTHON) -m moudet.model_sweeps linearity --run $(MODEL_RUN) -j 3
+
+temperature: venv model $(MODEL_RUN)/tt/model_params.txt
+	$(PYTHON) -m moudet.model_sweeps temperature --run $(MODEL_RUN) -j 3
+
+#----------------------------------------------------------------------
 # Python environment
 #----------------------------------------------------------------------
 
@@ -79,12 +107,12 @@ extract: layout
 # Whole check
 #----------------------------------------------------------------------
 
-test: venv rtl unit logic extract signoff
+test: venv rtl model unit logic extract signoff
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl extract
+signoff: venv rtl model extract
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
