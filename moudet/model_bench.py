@@ -97,6 +97,7 @@ def fit_deck(header, netlist, vdd, temps, ac_temp):
         "Vrf     rf_src  0 dc 0 ac 1",
         "Rmain   rf_src  rf_main 50",
         "Rfull   rf_full 0 50",
+        "Iout    0       out dc 0 ac 0",
         "Xdut rf_main rf_full vg vp out out_zero out_full vdd 0 det_array",
         ".control",
         "set wr_singlescale=0",
@@ -141,12 +142,23 @@ def fit_deck(header, netlist, vdd, temps, ac_temp):
             "let l_im = imag(v(xdut.xmain_src) / v(xdut.xmain_gate))",
             f"echo \"{vg} $&l_re $&l_im\" >> ac_low.txt",
         ]
+
+    # drain node driven from out through Rf, with the tone off
+    lines += ["alter @vrf[acmag]=0", "alter @iout[acmag]=1", "echo \"# vg rf_re rf_im\" > ac_drain.txt"]
+    for vg in AC_VG:
+        lines += [
+            f"alter vvg dc={vg}",
+            "ac lin 1 2.4e9 2.4e9",
+            "let d_re = real((v(out) - v(xdut.xmain_drain)) / v(xdut.xmain_drain))",
+            "let d_im = imag((v(out) - v(xdut.xmain_drain)) / v(xdut.xmain_drain))",
+            f"echo \"{vg} $&d_re $&d_im\" >> ac_drain.txt",
+        ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def fit_records(temps):
-    return [f"dc_{run}_{temp_label(t)}.txt" for t in temps for run in ("vg", "hi", "vp", "vq")] + ["ac_points.txt", "ac_filter.txt", "ac_low.txt"]
+    return [f"dc_{run}_{temp_label(t)}.txt" for t in temps for run in ("vg", "hi", "vp", "vq")] + ["ac_points.txt", "ac_filter.txt", "ac_low.txt", "ac_drain.txt"]
 
 
 def read_dc(folder, temps):
@@ -178,9 +190,9 @@ def operating_vg(dc, vdd, temp, target=0.85):
 def read_ac(folder, dc, vdd, temp):
     """AC ratios along the gate line, with each point's DC source and drain."""
     table = np.column_stack([read_table(folder / "ac_points.txt", 7), read_table(folder / "ac_filter.txt", 3),
-                             read_table(folder / "ac_low.txt", 3)])
-    if np.any(table[:, 0] != table[:, 7]) or np.any(table[:, 0] != table[:, 10]):
-        raise MeasureError("ac_points.txt, ac_filter.txt, ac_low.txt: gate lines differ")
+                             read_table(folder / "ac_low.txt", 3), read_table(folder / "ac_drain.txt", 3)])
+    if any(np.any(table[:, 0] != table[:, column]) for column in (7, 10, 13)):
+        raise MeasureError("ac_points.txt, ac_filter.txt, ac_low.txt, ac_drain.txt: gate lines differ")
     vg_op, sel = operating_vg(dc, vdd, temp)
     if not table[0, 0] <= vg_op <= table[-1, 0]:
         raise MeasureError(f"ac_points.txt: operating gate line {vg_op:.3f} V outside the AC points")
@@ -198,6 +210,7 @@ def read_ac(folder, dc, vdd, temp):
         "filter_hz": FILTER_HZ,
         "low_gain": table[:, 11] + 1j * table[:, 12],
         "low_hz": LOW_HZ,
+        "drain_ratio": table[:, 14] + 1j * table[:, 15],
     }
 
 

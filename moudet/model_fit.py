@@ -20,7 +20,6 @@ RB_DRAWN = 7e3
 RF_DRAWN = 10e3
 CS_DRAWN = 2.4e-12
 CC_DRAWN = 0.6e-12
-CD_DRAWN = 0.1e-12
 
 # fit windows
 MIN_CURRENT = 0.3e-6
@@ -262,6 +261,15 @@ def small_signal(ratio, cs, cgs, rs, hz):
     return gm, gms
 
 
+def drain_cap(ratio, rfilt, hz=TONE_HZ):
+    """Drain node capacitance from (Vout - Vd)/Vd with a current driven into out through Rf."""
+    ratio = complex(ratio)
+    cd = (ratio / rfilt).imag / (2 * math.pi * hz)
+    if not 0 < cd < 2e-12:
+        raise MeasureError(f"AC points: drain capacitance {cd:.3g} F outside 0 to 2 pF")
+    return cd
+
+
 def filter_tau(ratio, hz):
     """Time constant of out against drain from one AC ratio, 1/H = 1 + jw tau."""
     ratio = complex(ratio)
@@ -323,7 +331,7 @@ def fit_model(dc, ac, temp_c):
     params.update({
         "cc": cc, "cg": cgs_op, "cgb": cg - cgs_op, "cs": cs,
         "rb": RB_DRAWN * sheet, "rfilt": rfilt, "cf": tau / (rfilt * scale),
-        "cd": CD_DRAWN * cs / CS_DRAWN,
+        "cd": drain_cap(at(ac["drain_ratio"]), rfilt * scale),
     })
     gm_op = float(np.interp(ac["vg_op"], gm["vg"], gm["gm"]))
     quality = {"nmos_rms": nmos_spread, "pmos_rms": pmos_spread, "gm_op": gm_op}

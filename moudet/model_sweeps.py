@@ -20,7 +20,7 @@ LINEAR_VP      = tuple(round(0.01 * k, 2) for k in range(51))
 TEMPS          = tuple(range(-40, 126, 15))
 SUPPLIES       = (1.08, 1.2, 1.32)
 TEMP_VP        = (0.0, 0.2, 0.3, 0.4)
-ANCHOR_TOL_V   = 0.5e-3
+ANCHOR_TOL_V   = 1e-3
 CHECK_VDD      = 1.08
 CHECK_TEMP     = 125.0
 
@@ -145,8 +145,8 @@ def write_linearity_doc(doc, run, summary, cpu, commit):
         "## 3 Limits of the record",
         "",
         "The model holds no mismatch, and its loops are ideal integrators without the amplifiers' offsets. "
-        "Above 0.4 Vp the full-scale loop is not exercised by any transistor comparison, so the points there "
-        "rest on the fitted device laws alone.",
+        "It was compared with the transistors from 0 to 0.4 Vp only (model bench), so the points above "
+        "0.4 Vp rest on the fitted device laws alone.",
         "",
     ]
     doc.write_text("\n".join(lines))

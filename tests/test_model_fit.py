@@ -15,7 +15,7 @@ TRUE = {
     "ispec_p": 8e-7, "vt0_p": 0.33, "n_p": 1.16, "kvt_p": -6e-4, "bex_p": 1.0,
     "rs": 10.2e3, "rl": 7.1e3, "tc1": 1.6e-4, "tc2": 4e-7,
 }
-CC, CG, CGS = 0.62e-12, 0.18e-12, 0.07e-12
+CC, CG, CGS, CD = 0.62e-12, 0.18e-12, 0.07e-12, 0.26e-12
 CS = mf.CS_DRAWN * CC / mf.CC_DRAWN
 
 
@@ -95,6 +95,7 @@ def synthetic_ac(temp=27.0, vdd=1.2):
         "source_gain": CGS / (CGS + CS) + 0j * ones,
         "low_gain": (gm + 1j * w_low * CGS) / (gms + 1 / rs + 1j * w_low * (CS + CGS)),
         "filter_gain": 1 / (1 + 1j * w_filter * 15e-9) * ones,
+        "drain_ratio": mf.RF_DRAWN * TRUE["rs"] / mf.RS_DRAWN * (1 / 9e3 + 1j * w_tone * CD) * ones,
         "filter_hz": 10e6, "low_hz": 50e6,
     }
 
@@ -121,6 +122,7 @@ def test_fit_returns_the_synthetic_detector(synthetic):
     assert params["kvt"] == pytest.approx(TRUE["kvt"], rel=0.1)
     assert params["vt0_p"] == pytest.approx(TRUE["vt0_p"], abs=0.02)
     assert params["cc"] == pytest.approx(CC, rel=0.01)
+    assert params["cd"] == pytest.approx(CD, rel=0.01)
     assert params["cg"] + params["cgb"] == pytest.approx(CG, rel=0.01)
     assert params["cg"] == pytest.approx(CGS * params["cs"] / CS, rel=0.01)
 

@@ -162,8 +162,11 @@ Other targets serve the design work, and their results are committed with the ru
 | `make curve` | regenerates the readback table from a fine typical-corner sweep of the extracted core |
 | `make mismatch` | regenerates the anchor mismatch table in `doc/notes/mismatch.md` |
 | `make crossings` | runs the benches at eight corners beyond the locked three and writes `doc/crossings.md` |
+| `make model` | compiles the Verilog-A model of the core (`model/moudet.va`) with OpenVAF into `build/model/moudet.osdi` |
+| `make linearity` | sweeps the model from 0 to 0.5 Vp at the three corners and writes `doc/linearity.md` |
+| `make temperature` | runs the model from -40 to 125 C at three supplies, checks it once against the transistors and writes `doc/temperature.md` |
 
-The tools used are ngspice with the kit's OSDI models, Icarus Verilog (also
+The tools used are ngspice with the kit's OSDI models, OpenVAF, Icarus Verilog (also
 through ngspice's `d_cosim`), KLayout with its Python module and the kit's PCells,
 Magic and Netgen (through `signoff`), and Python 3.11 with NumPy.
 
@@ -179,6 +182,7 @@ The table lists where each part lives.
 | `benches/` | ngspice testbenches, one a figure group |
 | `moudet/` | measurement code that the benches' post scripts call, and the readback table |
 | `tests/` | unit tests, test cases and the controller's Icarus testbenches |
+| `model/` | Verilog-A model of the detectors and loops, and the SPICE subcircuit that joins them |
 | `layout/` | the `klayout.db` script that draws det_array, and the finger merge of its extraction |
 | `signoff/` | sign-off configurations (the macro, the drawn det_array, the operating-point rules), locked limits and the pending list |
 | `doc/` | design review table, crossing-corner record, layout picture and notes on design failures |
