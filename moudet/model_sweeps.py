@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from datetime import date
 from pathlib import Path
 
 import numpy as np
@@ -75,7 +76,7 @@ def parallel(jobs, workers):
 
 
 def run_line(source, commit):
-    return f"`{source}`, commit {commit}"
+    return f"`{source}`, {date.today().isoformat()}, commit {commit}"
 
 
 def git_commit():
@@ -138,7 +139,8 @@ def write_linearity_doc(doc, run, summary, cpu, commit):
         "",
         "## 2 Run",
         "",
-        f"Model parameters were taken from the model bench run folders under `{run}` (one fit per corner). "
+        f"Model parameters were taken from the model bench run folders under `{run}`, one fit per corner "
+        "(`signoff sim signoff/moudet.toml model --corner tt,ss_cold,ff_hot`). "
         f"The sweeps took {cpu:.0f} CPU seconds together ({run_line('make linearity', commit)}). "
         "Every point is listed in linearity.csv beside this file.",
         "",
@@ -253,7 +255,8 @@ def write_temperature_doc(doc, run, table, cpu, comparison, commit):
     lines += [
         "## 3 Run",
         "",
-        f"Model parameters were taken from `{run / 'tt' / 'model_params.txt'}`. The model runs took {cpu:.0f} "
+        f"Model parameters were taken from `{run / 'tt' / 'model_params.txt'}`, the typical-corner fit of "
+        f"`signoff sim signoff/moudet.toml model --corner tt`. The model runs took {cpu:.0f} "
         f"CPU seconds together ({run_line('make temperature', commit)}). Every point is listed in "
         "temperature.csv beside this file.",
         "",
