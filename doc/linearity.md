@@ -14,7 +14,7 @@ The Verilog-A model of the core was swept from 0 to 0.5 Vp in 0.01 Vp steps at e
 
 ## 2 Run
 
-Model parameters were taken from the model bench run folders under `build/sim-model/spec/model` (one fit per corner). The sweeps took 34 CPU seconds together (`make linearity`, commit 3cbf212). Every point is listed in linearity.csv beside this file.
+Model parameters were taken from the model bench run folders under `build/sim-model/spec/model`, one fit per corner (`signoff sim signoff/moudet.toml model --corner tt,ss_cold,ff_hot`). The sweeps took 33 CPU seconds together (`make linearity`, 2026-12-24, commit c323a9a). Every point is listed in linearity.csv beside this file.
 
 ## 3 Limits of the record
 

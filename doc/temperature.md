@@ -4,8 +4,35 @@
 
 ## 1 Result
 
-The record failed and holds no figure. The run stopped with: /work/wt-model/build/model-sweeps/temperature/1.08V_80C: full_v 0.65057 V, the loop has not settled on 0.65 V
+The Verilog-A model of the core, fitted at the typical corner, was run from -40 to 125 C in 15 C steps at 1.08, 1.2 and 1.32 V with both replica loops closed. The outputs at 0.2, 0.3 and 0.4 Vp were read back through the typical readback curve. The table gives the readback error in percent at 0.2 / 0.3 / 0.4 Vp.
 
-## 2 Run
+| Temperature (C) | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|
+| -40 | +5.37 / +2.32 / +0.11 | +3.13 / +1.78 / +0.12 | +4.40 / +6.08 / +0.10 |
+| -25 | +4.29 / +1.83 / +0.07 | +2.17 / +1.44 / +0.11 | +2.32 / +4.56 / +0.04 |
+| -10 | +3.24 / +1.43 / +0.02 | +1.23 / +1.08 / +0.05 | +1.18 / +3.55 / -0.00 |
+| 5 | +2.22 / +0.94 / -0.02 | +0.33 / +0.65 / +0.05 | +0.40 / +2.74 / -0.05 |
+| 20 | +1.10 / +0.46 / -0.06 | -0.52 / +0.22 / -0.00 | -0.59 / +2.05 / -0.13 |
+| 35 | +0.26 / +0.06 / -0.09 | -1.34 / -0.29 / -0.02 | -1.26 / +1.45 / -0.09 |
+| 50 | -0.73 / -0.49 / -0.15 | -2.05 / -0.67 / -0.04 | -2.18 / +0.84 / -0.15 |
+| 65 | -1.69 / -1.02 / -0.20 | -2.90 / -1.12 / -0.09 | -2.97 / +0.25 / -0.16 |
+| 80 | -2.62 / -1.61 / -0.23 | -3.72 / -1.58 / -0.13 | -3.90 / -0.31 / -0.22 |
+| 95 | -3.50 / -2.10 / -0.28 | -4.51 / -2.02 / -0.19 | -4.69 / -0.96 / -0.28 |
+| 110 | -4.38 / -2.59 / -0.33 | -5.32 / -2.51 / -0.27 | -5.44 / -1.47 / -0.31 |
+| 125 | -5.23 / -3.11 / -0.41 | -6.04 / -2.97 / -0.32 | -6.09 / -1.85 / -0.37 |
 
-Model parameters from `build/sim-model1/spec/model` (`make temperature`, commit 40bf476).
+The largest error over the table is 6.09%.
+
+## 2 Check against the transistors
+
+The typical-corner fit, carried to 1.08 V and 125 C by its temperature laws, was compared with one transient of the drawn core at the same supply and temperature. The table gives the model output less the transistor output.
+
+| Amplitude (Vp) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
+|---|---|---|---|---|---|
+| Difference (mV) | -1.79 | +1.15 | +4.23 | +4.21 | +1.05 |
+
+The largest difference is 4.23 mV at 0.2 Vp. The model took 1.8 CPU seconds and the transistors 476.
+
+## 3 Run
+
+Model parameters were taken from `build/sim-model/spec/model/tt/model_params.txt`, the typical-corner fit of `signoff sim signoff/moudet.toml model --corner tt`. The model runs took 81 CPU seconds together (`make temperature`, 2026-12-24, commit c323a9a). Every point is listed in temperature.csv beside this file.

@@ -50,7 +50,7 @@ The drain capacitance decides much of the agreement. With the drawn 0.1 pF in pl
 
 The bench then runs the model and one transient of the calibrated core with det_array as drawn (both loops closed, the fixture of the sweep testbench) on the same main-input steps: 0 V during the 2 µs settling, then 0.1, 0.2, 0.3 and 0.4 Vp for 200 ns each. Each output is the average of the last 50 ns of its step. The bench prints the largest difference of the main outputs as `error_mv`, and the CPU seconds of the fit, the model run and the transistor run.
 
-The table gives the figures of `signoff sim signoff/moudet.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/sim-model` (2026-12-24), with the model less the transistors at each amplitude.
+The table gives the figures of `signoff sim signoff/moudet.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/sim-model` (2026-12-24, on the tree committed as 3cbf212), with the model less the transistors at each amplitude in mV. The row `model_agreement` (at most 10 mV) is met at every corner.
 
 | Corner | 0 Vp | 0.1 Vp | 0.2 Vp | 0.3 Vp | 0.4 Vp | `error_mv` | Model (CPU s) | Transistors (CPU s) |
 |---|---|---|---|---|---|---|---|---|
@@ -62,9 +62,15 @@ The model runs about 250 times faster than the core. The fit's DC and AC runs ad
 
 ## 4 Records from the model
 
-`make linearity` and `make temperature` take the fitted parameters of a model bench run (by default `build/sim-model/spec/model`, made by the targets when it is missing) and write `doc/linearity.md` and `doc/temperature.md` with their data. `make temperature` carries the typical-corner fit to every temperature and supply through its laws, and compares it once with a core transient at 1.08 V and 125 C.
+`make linearity` and `make temperature` take the fitted parameters of a model bench run (by default `build/sim-model/spec/model`, made by the targets when it is missing) and write `doc/linearity.md` and `doc/temperature.md` with their data. The records of commit c323a9a were made from the run of section 3.
 
-## 5 Limits
+`make temperature` carries the typical-corner fit to every temperature and supply through its laws. Against one core transient at 1.08 V and 125 C it read at most 4.23 mV off (at 0.2 Vp), so the laws hold the model within the 10 mV of the comparison there as well. The model's differences carry into the readback error at about 1 point per mV at 0.2 Vp, which is why the linearity record reads 7.55% at ff_hot from 0.2 to 0.4 Vp where the transistor sweep read 11.16%.
+
+## 5 Planted fault
+
+`fault_circuit_model` (`tests/faults/ota_pair_length_slip.patch`) draws the second input device of the loop amplifier 6 µm long instead of 16 µm. Both loops still settle, and hold their replicas about 112 mV below their targets (zero replica 0.7376 V, full-scale replica 0.5440 V at the end of the run, and the main output at 0 Vp matched the zero replica at 2 µs as at 2.8 µs). The bench completed and read `error_mv` = 120.2 at tt (`signoff sim signoff/moudet.toml model --corner tt` on a patched copy of the tree, 2026-12-24), so the row catches it. A first try with a 1.6 µm device moved the replicas by 193 mV, which was judged too far from a settled loop to be a fair catch.
+
+## 6 Limits
 
 - OpenVAF compiles no module instances, so the three detectors and the loops are joined in a SPICE subcircuit, not in a Verilog-A top module.
 - The model holds no mismatch, no noise and no offsets of the loop amplifiers, and the line drivers and bias generator are not modelled. A fault in those blocks shows as a difference to the transistors, which is what the planted fault `fault_circuit_model` relies on.
