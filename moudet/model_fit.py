@@ -22,13 +22,13 @@ CS_DRAWN = 2.4e-12
 CC_DRAWN = 0.6e-12
 
 # fit windows
-MIN_CURRENT = 0.3e-6
+MIN_CURRENT     = 0.3e-6
 MIN_RES_CURRENT = 2e-6
-MIN_VDS    = 0.3
-GM_SPAN    = 0.15
-GM_WEIGHT  = 3.0
-NMOS_TOL   = 0.06
-PMOS_TOL   = 0.05
+MIN_VDS         = 0.3
+GM_SPAN         = 0.15
+GM_WEIGHT       = 3.0
+NMOS_TOL        = 0.06
+PMOS_TOL        = 0.05
 
 
 #----------------------------------------------------------------------
@@ -279,10 +279,6 @@ def filter_tau(ratio, hz):
     if tau <= 0:
         raise MeasureError(f"AC points: out/drain time constant {tau:.3g} s is not positive")
     return tau
-
-
-def gm_at(p, vg, vs, vd, temp_c, step=1e-4):
-    return float((nmos_current(p, vg + step, vs, vd, temp_c) - nmos_current(p, vg - step, vs, vd, temp_c)) / (2 * step))
 
 
 #----------------------------------------------------------------------

@@ -68,7 +68,7 @@ The model runs about 250 times faster than the core. The fit's DC and AC runs ad
 
 ## 5 Planted fault
 
-`fault_circuit_model` (`tests/faults/ota_pair_length_slip.patch`) draws the second input device of the loop amplifier 6 µm long instead of 16 µm. Both loops still settle, and hold their replicas about 112 mV below their targets (zero replica 0.7376 V, full-scale replica 0.5440 V at the end of the run, and the main output at 0 Vp matched the zero replica at 2 µs as at 2.8 µs). The bench completed and read `error_mv` = 120.2 at tt (`signoff sim signoff/moudet.toml model --corner tt` on a patched copy of the tree, 2026-12-24), so the row catches it. A first try with a 1.6 µm device moved the replicas by 193 mV, which was judged too far from a settled loop to be a fair catch.
+`fault_circuit_model` (`tests/faults/ota_pair_length_slip.patch`) draws the second input device of the loop amplifier 6 µm long instead of 16 µm. Both loops still settle, and hold their replicas about 112 mV below their targets (zero replica 0.7376 V, full-scale replica 0.5440 V at the end of the run, and the main output at 0 Vp matched the zero replica at 2 µs as at 2.8 µs). The bench completed and read `error_mv` = 120.2 at tt (`signoff sim signoff/moudet.toml model --corner tt` on a patched copy of the tree, 2026-12-24), so the row catches it. A first try with a 1.6 µm device also completed, with the replicas 193 mV off, and the milder slip was kept.
 
 ## 6 Limits
 
