@@ -58,9 +58,11 @@ crossings: venv rtl
 
 model: build/model/moudet.osdi
 
+# The model bench calls this target from parallel corner runs, so the
+# file is written under a private name and moved into place.
 build/model/moudet.osdi: model/moudet.va
 	@mkdir -p $(@D)
-	openvaf $< -o $@
+	openvaf $< -o $(@D)/moudet.$$$$.osdi && mv $(@D)/moudet.$$$$.osdi $@
 
 #----------------------------------------------------------------------
 # Records from the model, outside CI, in doc/linearity.md and
