@@ -82,14 +82,21 @@ list that CI prints.
      - ``startup`` runs the whole macro with the controller and times both
        anchors from the ``en`` edge. ``ready`` is qualified by
        ``lock_detect``.
-     - ``startup`` rows, and the Icarus testbench of the controller. The
-       recorded runs with the tone absent and late are not made yet.
+     - ``startup`` rows, the Icarus testbench of the controller, and the
+       abuse records (``make abuse``). With the tone absent for 3 us after
+       enable, ``lock`` and ``ready`` stayed low on the whole macro at tt.
+       When the tone then arrived, ``ready`` rose 1.26 us later, while the
+       full-scale replica was still 302 mV below its target, so that half
+       stays on the pending list as ``abuse_tone_late`` (R3-9).
    * - DR-7
      - Switching the test mux onto vp kicks the line while the loops run.
      - medium
      - ``ready`` falls for 2.5 us after any change of ``test_sel``.
      - The Icarus testbench of the controller checks the 2.5 us. The
-       recorded top-level run that cycles the mux is not made yet.
+       abuse record ``test_sel`` cycles the mux through every code on the
+       whole macro at tt with the loops running. Each selection moved the
+       replica outputs by at most 35 mV, and both were back within 2 mV
+       after at most 0.60 us, inside the 2.5 us for which ``ready`` fell.
    * - DR-8
      - A readback curve that ends at the anchors clamps and reads railed or
        mismatched outputs as exact.

@@ -29,8 +29,8 @@ RECORDS = (
     ("en_toggle", "tt",      "whole macro, en dropped for 300 ns mid-settle and raised again"),
     ("tone_lost", "tt",      "core, reference tone lost for 1 us and returning"),
     ("tone_lost", "ss_cold", "core, reference tone lost for 1 us and returning"),
-    ("overdrive", "tt",      "core, 1 Vp on rf_in for 0.5 us"),
-    ("overdrive", "ss_cold", "core, 1 Vp on rf_in for 0.5 us"),
+    ("overdrive", "tt",      "core, 1 Vp on rf_in for 0.5 us, integrated by Gear at reltol 1e-4"),
+    ("overdrive", "ss_cold", "core, 1 Vp on rf_in for 0.5 us, integrated by Gear at reltol 1e-4"),
 )
 
 

@@ -1,0 +1,52 @@
+#======================================================================
+# test_datasheet.py    electrical table of the datasheet
+#======================================================================
+
+import pytest
+
+from moudet.datasheet import (BEGIN, END, electrical_table, insert, read_netlists, read_specs,
+                              read_table)
+from moudet.records import MeasureError
+
+CASES = "tests/cases/datasheet"
+
+
+def table(name="table.md", values="values.csv"):
+    return electrical_table(read_specs(f"{CASES}/rows.toml"), read_table(f"{CASES}/{name}"),
+                            read_netlists(f"{CASES}/{values}"))
+
+
+def test_each_row_names_its_view():
+    lines = table()
+    assert lines[2].endswith("| extracted det_array |")
+    assert lines[3].endswith("| schematic |")
+    assert lines[4].endswith("| model against the extracted core |")
+
+
+def test_rows_out_of_order_fail():
+    with pytest.raises(MeasureError):
+        table("table_swapped.md")
+
+
+def test_row_without_values_fails():
+    with pytest.raises(MeasureError):
+        table(values="values_missing_row.csv")
+
+
+def test_missing_table_fails():
+    with pytest.raises(MeasureError):
+        read_table(f"{CASES}/absent.md")
+
+
+def test_insert_replaces_between_markers(tmp_path):
+    document = tmp_path / "sheet.md"
+    document.write_text(f"intro\n{BEGIN}\nold\n{END}\noutro\n")
+    insert(document, ["new"])
+    assert document.read_text() == f"intro\n{BEGIN}\nnew\n{END}\noutro\n"
+
+
+def test_insert_without_markers_fails(tmp_path):
+    document = tmp_path / "sheet.md"
+    document.write_text("no markers\n")
+    with pytest.raises(MeasureError):
+        insert(document, ["new"])
