@@ -56,6 +56,21 @@ def write_spiceinit(folder, header):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def without_pauses(text):
+    """The log less the lines that report a pause of the transient at a 'stop when' condition.
+
+    ngspice reports each pause as a failed analysis ("doAnalyses: pause requested", or at the
+    first pause of a transistor run the code of the time step it was retrying, "Too many
+    iterations without convergence"), and the run then resumes from that point."""
+    kept = []
+    for line in text.splitlines():
+        previous = [k for k in kept[-3:] if k.strip()]
+        if line.startswith("doAnalyses:") and previous and "condition met: stop" in previous[-1]:
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
 def run_ngspice(folder, deck, expected):
     """Run one deck in folder; returns its CPU seconds, or fails on an error or a missing record."""
     log = folder / (Path(deck).stem + ".log")
@@ -64,7 +79,7 @@ def run_ngspice(folder, deck, expected):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
-    text = log.read_text(errors="replace")
+    text = without_pauses(log.read_text(errors="replace"))
     if process.returncode != 0:
         raise MeasureError(f"{log}: ngspice exited with {process.returncode}")
     for bad in ("Error", "error:", "timestep too small", "doAnalyses", "singular matrix", "no such vector", "failed"):
@@ -240,22 +255,75 @@ def model_cards(params):
 # Sweeps
 #----------------------------------------------------------------------
 
-def step_source(amplitudes, settle=2.0e-6, step=0.2e-6):
-    points = ["0 0", f"{settle:g} 0"]
+FIRST_SETTLE = 1.6e-6     # the loops' settle tried first
+LAST_SETTLE  = 2.0e-6     # the longest settle, which every run took before
+SETTLE_STEP  = 0.1e-6
+ZERO_DRIFT_UV = 15        # largest move of a replica between the two halves
+FULL_DRIFT_UV = 40        # of the settle's last 100 ns (sweep testbench)
+
+
+def step_source(amplitudes, settle=FIRST_SETTLE, step=0.2e-6):
+    """The main input's envelope: idle, then each amplitude for one step.
+
+    The schedule starts at settle plus v(delay) in microseconds, which the
+    control block moves on while the loops still settle."""
+    points = ["0, 0", f"{settle:g}, 0"]
     for k, amp in enumerate(amplitudes[1:]):
         start = settle + k * step
-        points += [f"{start + 1e-9:g} {amp:g}", f"{start + step:g} {amp:g}"]
-    return "Venv env 0 pwl(" + " ".join(points) + ")"
+        points += [f"{start + 1e-9:g}, {amp:g}", f"{start + step:g}, {amp:g}"]
+    return ("Vdelay delay 0 dc 0\n"
+            "Benv env 0 v = pwl(time - 1u*v(delay), " + ", ".join(points) + ")")
 
 
-def sweep_control(amplitudes, prefix, settle=2.0e-6, step=0.2e-6):
-    stop = settle + (len(amplitudes) - 1) * step
-    lines = [".control", f"tran 30p {stop:g}"]
+def sweep_control(amplitudes, prefix, step=0.2e-6, first=FIRST_SETTLE, last=LAST_SETTLE):
+    """Pause before the schedule, move it on by 0.1 us while a replica still drifts
+    (at most to the last settle), then average the last 50 ns of every step."""
+    span = (len(amplitudes) - 1) * step
+    lines = [".control",
+             f"let first_settle = {first:g}",
+             f"let last_settle = {last:g}",
+             "let settle = first_settle",
+             "let check = settle - 0.1n",
+             "stop when time > $&check",
+             f"let tstop = last_settle + {span:g}",
+             "tran 30p $&tstop",
+             "let moving = 1",
+             "dowhile moving",
+             "  let h1 = settle - 100n",
+             "  let h2 = settle - 50n",
+             "  meas tran zero_h1 avg v(out_zero) from=$&h1 to=$&h2",
+             "  meas tran zero_h2 avg v(out_zero) from=$&h2 to=$&check",
+             "  meas tran full_h1 avg v(out_full) from=$&h1 to=$&h2",
+             "  meas tran full_h2 avg v(out_full) from=$&h2 to=$&check",
+             "  let zero_drift_uv = 1e6*abs(zero_h2 - zero_h1)",
+             "  let full_drift_uv = 1e6*abs(full_h2 - full_h1)",
+             f"  let moving = ((zero_drift_uv ge {ZERO_DRIFT_UV}) or (full_drift_uv ge {FULL_DRIFT_UV})) and (settle lt last_settle - 1n)",
+             "  delete all",
+             "  if moving",
+             f"    let settle = settle + {SETTLE_STEP:g}",
+             "    let check = settle - 0.1n",
+             "    let shift_us = 1e6*(settle - first_settle)",
+             "    alter vdelay dc = $&shift_us",
+             "    stop when time > $&check",
+             "  else",
+             f"    let finish = settle + {span:g}",
+             "    if finish lt tstop - 1n",
+             "      stop when time > $&finish",
+             "    end",
+             "  end",
+             "  resume",
+             "end",
+             f"let finish = settle + {span:g}",
+             "let settle_us = 1e6*settle",
+             f"echo \"settle_us $&settle_us\" > {prefix}_settle.txt"]
     for k, amp in enumerate(amplitudes):
-        end = settle + k * step
-        lines.append(f"meas tran out_{k} avg v(out) from={end - 50e-9:g} to={end:g}")
+        offset = k * step - 50e-9
+        lines.append(f"let w0 = settle {'-' if offset < 0 else '+'} {abs(offset):g}")
+        lines.append(f"let w1 = settle + {k * step:g}")
+        lines.append(f"meas tran out_{k} avg v(out) from=$&w0 to=$&w1")
+    lines.append("let w0 = finish - 50n")
     for name in ("out_zero", "out_full", "vg", "vp"):
-        lines.append(f"meas tran {name}_end avg v({name}) from={stop - 50e-9:g} to={stop:g}")
+        lines.append(f"meas tran {name}_end avg v({name}) from=$&w0 to=$&finish")
     lines.append(f"echo \"# amp_vp out_v\" > {prefix}_points.txt")
     for k, amp in enumerate(amplitudes):
         lines.append(f"echo \"{amp:.3f} $&out_{k}\" >> {prefix}_points.txt")
@@ -349,14 +417,16 @@ def main(argv=None):
         (folder / "model_params.spice").write_text("* detector model cards, written by moudet.model_bench\n" + model_cards(params))
 
         (folder / "model.sp").write_text(model_deck(vdd, temp, folder / "model_params.spice", AMPLITUDES))
-        model_s = run_ngspice(folder, "model.sp", ["model_points.txt", "model_loops.txt"])
+        model_s = run_ngspice(folder, "model.sp", ["model_points.txt", "model_loops.txt", "model_settle.txt"])
 
         (folder / "transistor.sp").write_text(transistor_deck(header, netlist, AMPLITUDES))
-        transistor_s = run_ngspice(folder, "transistor.sp", ["transistor_points.txt", "transistor_loops.txt"])
+        transistor_s = run_ngspice(folder, "transistor.sp", ["transistor_points.txt", "transistor_loops.txt", "transistor_settle.txt"])
 
         error, at, diff = compare(folder / "model_points.txt", folder / "transistor_points.txt")
         loops_m = read_values(folder / "model_loops.txt", ("zero_v", "full_v", "vg_v", "vp_v"))
         loops_t = read_values(folder / "transistor_loops.txt", ("zero_v", "full_v", "vg_v", "vp_v"))
+        settle_m = read_values(folder / "model_settle.txt", ("settle_us",))["settle_us"]
+        settle_t = read_values(folder / "transistor_settle.txt", ("settle_us",))["settle_us"]
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"moudet.model_bench: {error}", file=sys.stderr)
         return 1
@@ -365,6 +435,7 @@ def main(argv=None):
         print(f"# {amp:.1f} Vp: model less transistors {value:+.2f} mV")
     for name in ("vg_v", "vp_v", "zero_v", "full_v"):
         print(f"# {name}: model {loops_m[name]:.4f}, transistors {loops_t[name]:.4f}")
+    print(f"# settle before the steps: model {settle_m:.1f} us, transistors {settle_t:.1f} us")
     print(f"# NMOS fit {100 * quality['nmos_rms']:.2f}% rms, PMOS fit {100 * quality['pmos_rms']:.2f}% rms")
     print(f"error_mv = {error:.3f}")
     print(f"error_at_vp = {at:.2f}")

@@ -42,9 +42,21 @@ def test_short_parameter_file_fails():
 
 def test_step_source_and_windows_agree():
     source = mb.step_source((0.0, 0.1, 0.4))
-    assert source.startswith("Venv env 0 pwl(0 0 2e-06 0 ")
-    assert "2.201e-06 0.4 2.4e-06 0.4" in source
+    assert source.startswith("Vdelay delay 0 dc 0\nBenv env 0 v = pwl(time - 1u*v(delay), 0, 0, 1.6e-06, 0, ")
+    assert "1.801e-06, 0.4, 2e-06, 0.4)" in source
     control = mb.sweep_control((0.0, 0.1, 0.4), "model")
-    assert "tran 30p 2.4e-06" in control
-    assert "from=2.35e-06 to=2.4e-06" in control
-    assert "from=1.95e-06 to=2e-06" in control
+    assert "let tstop = last_settle + 4e-07" in control
+    assert "let w0 = settle + 3.5e-07" in control and "let w1 = settle + 4e-07" in control
+    assert "let w0 = settle - 5e-08" in control and "let w1 = settle + 0" in control
+    assert "alter vdelay dc = $&shift_us" in control
+
+def test_pause_lines_are_not_errors():
+    log = "4 : condition met: stop  when time > 1.5999e-06\ndoAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+    assert "doAnalyses" not in mb.without_pauses(log)
+    log = "5 : condition met: stop  when time > 2.4e-06\ndoAnalyses: pause requested\n"
+    assert "doAnalyses" not in mb.without_pauses(log)
+
+
+def test_failed_analysis_without_a_pause_stays():
+    log = "vsup#branch -1e-4\n\ndoAnalyses: Too many iterations without convergence\n"
+    assert "doAnalyses" in mb.without_pauses(log)
