@@ -87,57 +87,139 @@ If127  0    jf   sin(0 {ai} {127*fb}  0 0 150)
 .control
 * The 30 ps step limit is needed because trapezoidal steps of 0.2 ns
 * stall at rf_ref (timestep too small). The record grid stays at 0.2 ns.
-set t_start = 4u
-set t_stop  = 8u
+*
+* Each record is one fundamental period. It starts at 2 us where both
+* loops have settled by then (tt and ff), and up to 4 us where the
+* coupled pair's slow mode is still moving (ss): the transient pauses
+* just past each candidate record, from 2 us in steps of 0.5 us, and
+* keeps the first that closes on itself and sits on its targets; the
+* last candidate starts at 4 us, as every record did before (loops
+* notes, section 1.2). A slow corner costs no more than that record.
+* ngspice logs each pause as a failed analysis ("doAnalyses: pause
+* requested", or at a run's first pause "Too many iterations without
+* convergence", the code of the time step it was retrying); the run
+* resumes from there (loops notes, section 1.2).
+set kmax = 4
+let early   = 2u
+let record  = 4u
+let stop    = early + 4*0.5u + record
+let samples = floor(record/0.2n + 0.5)
+let step    = floor(0.5u/0.2n + 0.5)
 
 * voltage injection
-tran 0.2n $t_stop $t_start 30p
-set finished = 0
-if time[length(time)-1] ge $t_stop - 1n
-  set finished = 1
-end
+set k = 0
+let pause = early + record + 1n
+stop when time > $&pause
+tran 0.2n $&stop $&early 30p
+set whole = $curplot
 linearize v(sense_zero) v(out_zero) v(sense_full) v(out_full)
-
-* The record must close on itself, because every tone and the 2.4 GHz
-* carrier repeat exactly over the 4 us fundamental. A loop still
-* settling leaves its first and last samples apart.
-let last = length(time) - 1
-let closure_zero = 1e6*abs(v(out_zero)[last] - v(out_zero)[0])
-let closure_full = 1e6*abs(v(out_full)[last] - v(out_full)[0])
-let offset_zero  = 1e3*abs(mean(v(out_zero)) - 0.85)
-let offset_full  = 1e3*abs(mean(v(out_full)) - 0.65)
-echo "zero_closure_uv = $&closure_zero"
-echo "full_closure_uv = $&closure_full"
-let settled = (closure_zero lt 50) and (closure_full lt 50) and (offset_zero lt 10) and (offset_full lt 10)
-if $finished and settled
-  wrdata loops.txt v(sense_zero) v(out_zero) v(sense_full) v(out_full)
-  echo "zero 2 4 6 9 12 17 24 34 48 68 96 128" > loops_tones.txt
-  echo "full 1 3 5 7 10 14 20 28 40 56 80 112 127" >> loops_tones.txt
-  echo "fundamental_hz 250000" >> loops_tones.txt
-else
-  echo "error: voltage-injection run ended early, or a loop was not settled and locked"
+set grid = $curplot
+set searching = 1
+while $searching
+  let first = $k*step
+  let last  = first + samples
+  let run_end = {$whole}.time[length({$whole}.time)-1]
+  let finished = run_end ge (early + first*0.2n + record - 1n)
+  let closure_zero = 1e6*abs(out_zero[last] - out_zero[first])
+  let closure_full = 1e6*abs(out_full[last] - out_full[first])
+  let offset_zero  = 1e3*abs(mean(out_zero[first, last]) - 0.85)
+  let offset_full  = 1e3*abs(mean(out_full[first, last]) - 0.65)
+  let settled = finished and (closure_zero lt 50) and (closure_full lt 50) and (offset_zero lt 10) and (offset_full lt 10)
+  if settled or ($k ge $kmax)
+    let start_us = 1e6*(early + first*0.2n)
+    echo "voltage_start_us = $&start_us"
+    echo "zero_closure_uv = $&closure_zero"
+    echo "full_closure_uv = $&closure_full"
+    if settled
+      set f = $&first
+      set l = $&last
+      setplot new
+      let t          = {$grid}.time[$f, $l]
+      let sense_zero = {$grid}.v(sense_zero)[$f, $l]
+      let out_zero   = {$grid}.v(out_zero)[$f, $l]
+      let sense_full = {$grid}.v(sense_full)[$f, $l]
+      let out_full   = {$grid}.v(out_full)[$f, $l]
+      setscale t
+      wrdata loops.txt sense_zero out_zero sense_full out_full
+      echo "zero 2 4 6 9 12 17 24 34 48 68 96 128" > loops_tones.txt
+      echo "full 1 3 5 7 10 14 20 28 40 56 80 112 127" >> loops_tones.txt
+      echo "fundamental_hz 250000" >> loops_tones.txt
+    else
+      echo "error: voltage-injection run ended early, or a loop was not settled and locked"
+    end
+    set searching = 0
+  else
+    let next = $k + 1
+    set k = $&next
+    setplot $whole
+    delete all
+    if $k lt $kmax
+      let pause = early + $k*0.5u + record + 1n
+      stop when time > $&pause
+    end
+    resume
+    linearize v(sense_zero) v(out_zero) v(sense_full) v(out_full)
+    set grid = $curplot
+  end
 end
+delete all
 
 * current injection on the same tones
 alterparam inject_v=0
 alterparam inject_i=1
 reset
-tran 0.2n $t_stop $t_start 30p
-set finished = 0
-if time[length(time)-1] ge $t_stop - 1n
-  set finished = 1
-end
+set k = 0
+let pause = early + record + 1n
+stop when time > $&pause
+tran 0.2n $&stop $&early 30p
+set whole = $curplot
 linearize i(vamp_zero) i(vret_zero) i(vamp_full) i(vret_full) v(out_zero) v(out_full)
-let last = length(time) - 1
-let closure_zero = 1e6*abs(v(out_zero)[last] - v(out_zero)[0])
-let closure_full = 1e6*abs(v(out_full)[last] - v(out_full)[0])
-let offset_zero  = 1e3*abs(mean(v(out_zero)) - 0.85)
-let offset_full  = 1e3*abs(mean(v(out_full)) - 0.65)
-let settled = (closure_zero lt 50) and (closure_full lt 50) and (offset_zero lt 10) and (offset_full lt 10)
-if $finished and settled
-  wrdata loops_current.txt i(vamp_zero) i(vret_zero) i(vamp_full) i(vret_full)
-else
-  echo "error: current-injection run ended early, or a loop was not settled and locked"
+set grid = $curplot
+set searching = 1
+while $searching
+  let first = $k*step
+  let last  = first + samples
+  let run_end = {$whole}.time[length({$whole}.time)-1]
+  let finished = run_end ge (early + first*0.2n + record - 1n)
+  let closure_zero = 1e6*abs(out_zero[last] - out_zero[first])
+  let closure_full = 1e6*abs(out_full[last] - out_full[first])
+  let offset_zero  = 1e3*abs(mean(out_zero[first, last]) - 0.85)
+  let offset_full  = 1e3*abs(mean(out_full[first, last]) - 0.65)
+  let settled = finished and (closure_zero lt 50) and (closure_full lt 50) and (offset_zero lt 10) and (offset_full lt 10)
+  if settled or ($k ge $kmax)
+    let start_us = 1e6*(early + first*0.2n)
+    echo "current_start_us = $&start_us"
+    echo "zero_current_closure_uv = $&closure_zero"
+    echo "full_current_closure_uv = $&closure_full"
+    if settled
+      set f = $&first
+      set l = $&last
+      setplot new
+      let t        = {$grid}.time[$f, $l]
+      let amp_zero = {$grid}.i(vamp_zero)[$f, $l]
+      let ret_zero = {$grid}.i(vret_zero)[$f, $l]
+      let amp_full = {$grid}.i(vamp_full)[$f, $l]
+      let ret_full = {$grid}.i(vret_full)[$f, $l]
+      setscale t
+      wrdata loops_current.txt amp_zero ret_zero amp_full ret_full
+    else
+      echo "error: current-injection run ended early, or a loop was not settled and locked"
+    end
+    set searching = 0
+  else
+    let next = $k + 1
+    set k = $&next
+    setplot $whole
+    delete all
+    if $k lt $kmax
+      let pause = early + $k*0.5u + record + 1n
+      stop when time > $&pause
+    end
+    resume
+    linearize i(vamp_zero) i(vret_zero) i(vamp_full) i(vret_full) v(out_zero) v(out_full)
+    set grid = $curplot
+  end
 end
+delete all
 .endc
 .end

@@ -452,10 +452,16 @@ and where it stands.
        planted fault and the flow were added, which would take it past
        200 CPU-minutes and past two hours on a 2-core machine.
      - high
-     - The loops testbench shares one settle between its two injections,
-       the sweep's settle is cut where no slow mode occurs, and the step
-       testbench starts its first step earlier. No row, sample count or
-       corner was eased.
+     - Both long testbenches now stop settling once the loops have
+       settled. Each ``loops`` transient pauses past the record from 2 us
+       and keeps it if it closes on itself, and otherwise resumes to the
+       next start, 0.5 us later, up to the 4 us of before. Each ``sweep``
+       run pauses before its amplitude steps at 1.6 us and moves them on
+       by 0.1 us while either replica still drifts, up to the 2 us of
+       before. A corner with the slow mode (ss) costs what it did. One
+       shared settle ahead of both injections was not built, because the
+       switch of injection excites the slow mode again (loops notes,
+       section 1.2). No row, sample count or corner was eased.
      - The fresh-clone ``.ci/run`` under ``time`` and the CPU table of
        the README, section 1.
    * - R4-2
@@ -501,3 +507,16 @@ and where it stands.
        and the resistors from them.
      - ``make temperature``, which compares the model with one transistor
        run at 1.08 V and 125 C.
+   * - R4-7
+     - The loops testbench's current record depends on its window: at
+       ff, 1.32 V, -40 C the records from 2 us and 4 us of one run read
+       70.6 and 72.1 deg (zero loop) and 72.0 and 76.4 deg (full-scale
+       loop). The amplifier-side current near the crossover is a few nA,
+       against a floor of 0.8 to 4.5 nA in bins with no tone.
+     - low
+     - Open. The floor is most likely the amplifier's 2.4 GHz gate
+       current resampled on the 0.2 ns grid; averaging the currents over
+       whole carrier periods before resampling, or a larger current
+       injection, would lower it. The rows keep their margin meanwhile.
+     - Loops notes, section 1.2 (scratch run of the testbench,
+       2026-12-24).
