@@ -453,10 +453,10 @@ and where it stands.
        200 CPU-minutes and past two hours on a 2-core machine.
      - high
      - Both long testbenches now stop settling once the loops have
-       settled. Each ``loops`` transient pauses past the record from 2 us
+       settled. Each ``loops`` transient pauses past the record from 1.5 us
        and keeps it if it closes on itself, and otherwise resumes to the
-       next start, 0.5 us later, up to the 4 us of before. Each ``sweep``
-       run pauses before its amplitude steps at 1.6 us and moves them on
+       next start, 0.25 us later, up to the 4 us of before. Each ``sweep``
+       run pauses before its amplitude steps at 1.4 us and moves them on
        by 0.1 us while either replica still drifts, up to the 2 us of
        before. A corner with the slow mode (ss) costs what it did. One
        shared settle ahead of both injections was not built, because the

@@ -255,11 +255,11 @@ def model_cards(params):
 # Sweeps
 #----------------------------------------------------------------------
 
-FIRST_SETTLE = 1.6e-6     # the loops' settle tried first
+FIRST_SETTLE = 1.4e-6     # the loops' settle tried first
 LAST_SETTLE  = 2.0e-6     # the longest settle, which every run took before
 SETTLE_STEP  = 0.1e-6
-ZERO_DRIFT_UV = 15        # largest move of a replica between the two halves
-FULL_DRIFT_UV = 40        # of the settle's last 100 ns (sweep testbench)
+ZERO_DRIFT_UV = 15        # largest move of a replica between neighbouring windows
+FULL_DRIFT_UV = 40        # of three 50 ns windows ending the settle (sweep testbench)
 
 
 def step_source(amplitudes, settle=FIRST_SETTLE, step=0.2e-6):
@@ -289,14 +289,17 @@ def sweep_control(amplitudes, prefix, step=0.2e-6, first=FIRST_SETTLE, last=LAST
              "tran 30p $&tstop",
              "let moving = 1",
              "dowhile moving",
+             "  let h0 = settle - 150n",
              "  let h1 = settle - 100n",
              "  let h2 = settle - 50n",
+             "  meas tran zero_h0 avg v(out_zero) from=$&h0 to=$&h1",
              "  meas tran zero_h1 avg v(out_zero) from=$&h1 to=$&h2",
              "  meas tran zero_h2 avg v(out_zero) from=$&h2 to=$&check",
+             "  meas tran full_h0 avg v(out_full) from=$&h0 to=$&h1",
              "  meas tran full_h1 avg v(out_full) from=$&h1 to=$&h2",
              "  meas tran full_h2 avg v(out_full) from=$&h2 to=$&check",
-             "  let zero_drift_uv = 1e6*abs(zero_h2 - zero_h1)",
-             "  let full_drift_uv = 1e6*abs(full_h2 - full_h1)",
+             "  let zero_drift_uv = 1e6*max(abs(zero_h2 - zero_h1), abs(zero_h1 - zero_h0))",
+             "  let full_drift_uv = 1e6*max(abs(full_h2 - full_h1), abs(full_h1 - full_h0))",
              f"  let moving = ((zero_drift_uv ge {ZERO_DRIFT_UV}) or (full_drift_uv ge {FULL_DRIFT_UV})) and (settle lt last_settle - 1n)",
              "  delete all",
              "  if moving",

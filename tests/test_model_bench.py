@@ -42,8 +42,8 @@ def test_short_parameter_file_fails():
 
 def test_step_source_and_windows_agree():
     source = mb.step_source((0.0, 0.1, 0.4))
-    assert source.startswith("Vdelay delay 0 dc 0\nBenv env 0 v = pwl(time - 1u*v(delay), 0, 0, 1.6e-06, 0, ")
-    assert "1.801e-06, 0.4, 2e-06, 0.4)" in source
+    assert source.startswith("Vdelay delay 0 dc 0\nBenv env 0 v = pwl(time - 1u*v(delay), 0, 0, 1.4e-06, 0, ")
+    assert "1.601e-06, 0.4, 1.8e-06, 0.4)" in source
     control = mb.sweep_control((0.0, 0.1, 0.4), "model")
     assert "let tstop = last_settle + 4e-07" in control
     assert "let w0 = settle + 3.5e-07" in control and "let w1 = settle + 4e-07" in control

@@ -30,7 +30,7 @@ The loops are ideal integrators that hold the zero replica at `vref_zero` (0.85 
 
 vg = vg_start + k_zero ∫ (V(out_zero) − 0.85 V) dt, vp = vp_start + k_full ∫ (V(out_full) − 0.65 V) dt
 
-with k_zero = k_full = 5·10⁶ s⁻¹. OpenVAF starts a transient's `idt` from zero whatever its initial condition, so the start values are added outside the integral. The fit sets `vg_start` to its operating gate voltage and `vp_start` to 0.37 V, and the loops settle within the 2 µs that the testbenches give them at most. The model testbench pauses both its runs before the amplitude steps, from 1.6 µs, until neither replica drifts (the sweep's test); the model usually takes the full 2 µs and the transistors 1.6 to 1.7 µs at tt and ff.
+with k_zero = k_full = 5·10⁶ s⁻¹. OpenVAF starts a transient's `idt` from zero whatever its initial condition, so the start values are added outside the integral. The fit sets `vg_start` to its operating gate voltage and `vp_start` to 0.37 V, and the loops settle within the 2 µs that the testbenches give them at most. The model testbench pauses both its runs before the amplitude steps, from 1.4 µs, until neither replica drifts (the sweep's test); the model usually takes the full 2 µs and the transistors 1.6 to 1.7 µs at tt and ff.
 
 ## 2 Fit
 
