@@ -458,12 +458,16 @@ and where it stands.
        next start, 0.25 us later, up to the 4 us of before. Each ``sweep``
        run pauses before its amplitude steps at 1.4 us and moves them on
        by 0.1 us while either replica still drifts, up to the 2 us of
-       before. A corner with the slow mode (ss) costs what it did. One
+       before. The model bench's runs pause the same way. A corner with
+       the slow mode (ss) costs about what it did. One
        shared settle ahead of both injections was not built, because the
        switch of injection excites the slow mode again (loops notes,
        section 1.2). No row, sample count or corner was eased.
-     - The fresh-clone ``.ci/run`` under ``time`` and the CPU table of
-       the README, section 1.
+     - The fresh-clone ``.ci/run`` of b4f80fc under ``time``: 187.0
+       CPU-minutes (185.5 user) in 37 min 39 s on 8 cores, with the model,
+       its fault and the flow; an earlier clone run of acf9459 counted
+       203.3, so the margin depends on the machine's spread (README,
+       section 1.4).
    * - R4-2
      - The layout notes described an earlier array (196 by 151 um,
        resistor units 2 um wide) and said that the core had not been run

@@ -18,7 +18,9 @@ VIEWS = {
     "flow.":   "routed layout",
     "logic.":  "RTL in Icarus",
 }
-NETLISTS = {"layout": "extracted det_array", "schematic": "schematic"}
+EXTRACTED = "* det_array, extracted by the project"   # line of a run's cells.spice
+DRAWN     = "extracted det_array, other blocks schematic"
+SCHEMATIC = "schematic"
 
 
 #----------------------------------------------------------------------
@@ -57,6 +59,24 @@ def read_table(path):
     return rows
 
 
+def read_benches(run):
+    """{bench: view} from the cell list of each bench's first run folder.
+
+    signoff marks every simulated value 'schematic' in values.csv, because the
+    project extracts det_array itself; the cell list of the run says which."""
+    found = {}
+    for folder in sorted((Path(run) / "spec").glob("*/*/cells.spice")):
+        bench = folder.parent.parent.name
+        if bench in found:
+            continue
+        try:
+            text = folder.read_text(errors="replace")
+        except OSError as error:
+            raise MeasureError(f"{folder}: cannot read ({error.strerror})") from None
+        found[bench] = DRAWN if EXTRACTED in text else SCHEMATIC
+    return found
+
+
 def read_netlists(path):
     """{row name: set of netlist kinds} from values.csv."""
     path = Path(path)
@@ -77,20 +97,19 @@ def read_netlists(path):
 # Table
 #----------------------------------------------------------------------
 
-def view(spec, netlists):
+def view(spec, netlists, benches):
     for prefix, text in VIEWS.items():
         if spec["figure"].startswith(prefix):
             return text
-    kinds = netlists.get(spec["name"])
-    if not kinds:
+    if not netlists.get(spec["name"]):
         raise MeasureError(f"row {spec['name']}: no value in values.csv")
-    unknown = kinds - NETLISTS.keys()
-    if unknown:
-        raise MeasureError(f"row {spec['name']}: netlist {sorted(unknown)[0]!r} is not known")
-    return ", ".join(NETLISTS[kind] for kind in sorted(kinds))
+    bench = spec["figure"].split(".")[0]
+    if bench not in benches:
+        raise MeasureError(f"row {spec['name']}: no cell list of bench {bench}")
+    return benches[bench]
 
 
-def electrical_table(specs, rows, netlists):
+def electrical_table(specs, rows, netlists, benches):
     """signoff's table with a column naming the view of each figure; rows are matched in order by their text."""
     if len(specs) != len(rows):
         raise MeasureError(f"{len(specs)} rows in the configuration, {len(rows)} in the table")
@@ -99,7 +118,7 @@ def electrical_table(specs, rows, netlists):
     for spec, row in zip(specs, rows):
         if row[0] != spec.get("about", spec["name"]):
             raise MeasureError(f"table row {row[0]!r} does not match row {spec['name']}")
-        lines.append("| " + " | ".join(row + [view(spec, netlists)]) + " |")
+        lines.append("| " + " | ".join(row + [view(spec, netlists, benches)]) + " |")
     return lines
 
 
@@ -122,7 +141,8 @@ def main(argv=None):
         specs = read_specs(args.config)
         rows = read_table(Path(args.run) / "spec" / "table.md")
         netlists = read_netlists(Path(args.run) / "spec" / "values.csv")
-        insert(args.document, electrical_table(specs, rows, netlists))
+        benches = read_benches(args.run)
+        insert(args.document, electrical_table(specs, rows, netlists, benches))
     except MeasureError as error:
         print(f"moudet.datasheet: {error}", file=sys.stderr)
         return 1

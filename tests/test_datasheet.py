@@ -4,21 +4,22 @@
 
 import pytest
 
-from moudet.datasheet import (BEGIN, END, electrical_table, insert, read_netlists, read_specs,
-                              read_table)
+from moudet.datasheet import (BEGIN, END, electrical_table, insert, read_benches, read_netlists,
+                              read_specs, read_table)
 from moudet.records import MeasureError
 
 CASES = "tests/cases/datasheet"
 
 
-def table(name="table.md", values="values.csv"):
+def table(name="table.md", values="values.csv", benches=None):
+    benches = read_benches(f"{CASES}/run") if benches is None else benches
     return electrical_table(read_specs(f"{CASES}/rows.toml"), read_table(f"{CASES}/{name}"),
-                            read_netlists(f"{CASES}/{values}"))
+                            read_netlists(f"{CASES}/{values}"), benches)
 
 
 def test_each_row_names_its_view():
     lines = table()
-    assert lines[2].endswith("| extracted det_array |")
+    assert lines[2].endswith("| extracted det_array, other blocks schematic |")
     assert lines[3].endswith("| schematic |")
     assert lines[4].endswith("| model against the extracted core |")
 
@@ -50,3 +51,8 @@ def test_insert_without_markers_fails(tmp_path):
     document.write_text("no markers\n")
     with pytest.raises(MeasureError):
         insert(document, ["new"])
+
+
+def test_bench_without_cell_list_fails():
+    with pytest.raises(MeasureError):
+        table(benches={"sweep": "schematic"})

@@ -1,0 +1,2 @@
+* The cells of bench testpin (test case, written for tests/test_datasheet.py)
+* test_mux

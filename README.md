@@ -28,11 +28,13 @@ uW built-in on-chip auto-calibrating RF amplitude detector in 65 nm CMOS"
    bias_gen (constant gm, start-up, power-down) feeds every amplifier
 ```
 
+The datasheet (`doc/datasheet.md`) gives the ports, operating conditions, electrical characteristics with the view of each figure, typical curves, controller timing, layout, the use of the model in a deck, and what was and was not run.
+
 ## 1 Results
 
-The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit da65f77, started on 2026-12-24 with an empty HOME on this machine's 8 cores, with no other simulation running. It ended with exit code 0 after 38 min 41 s, and `time` counted 198.0 CPU-minutes of user time and 1.2 of system time for the whole run. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` ended in SIGNOFF PASS. `signoff/moudet.toml` and `signoff/operating_point.toml` ended in SIGNOFF OPEN, because the rows that miss stand on `signoff/pending` with their figures and reasons: the model and the controller's flow, which are not built yet, the crest margin, and the load margin, which is out of reach with this load (core notes, entry 14). Two faults still to be planted and three open findings of the design review (R3-7 to R3-9) are listed there as well.
+The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit b4f80fc, started on 2026-12-24 at 21:39 with an empty HOME on this machine's 8 cores, with no other simulation running (unit tests ran once for 49 s beside it). It ended with exit code 0 after 37 min 39 s, and `time` counted 185.5 CPU-minutes of user time and 1.5 of system time. The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` and `signoff/moudet.toml` ended in SIGNOFF PASS: every row of the specification is met at every corner, the model agrees with the transistors, the controller's three flow rows are met, and all four planted faults were caught. `signoff/operating_point.toml` ended in SIGNOFF OPEN on the project's own crest and load margins, which stand on `signoff/pending` with their figures and reasons, as do the power-down current, the late-tone behaviour of `ready`, the zero loop's gain margin and a crossing that wrote no loops record (design review R3-7 to R3-9).
 
-Since the run of cfa0070 the sweep, top and curve testbenches average the last 50 ns of each amplitude step, where the main output has settled (core notes, entry 15.1), and the readback curve was regenerated with those windows. The whole-macro testbenches run at `xtrtol` 7 (core notes, entry 17). A revision of both line drivers, which cut the power-down current to at most 6.65 uA and the full-scale replica's offset at ff_hot from 3.1 to 1.2 mV, was built and taken back out, because its full-scale loop wrote no loops record at ss_cold (core notes, entry 15, and design review R3-12 to R3-19). The circuits are those of cfa0070.
+An earlier fresh-clone run of commit acf9459, the same circuits with the loops and sweep records starting 0.1 to 0.5 us later, counted 201.7 CPU-minutes of user time and 1.6 of system time (42 min 28 s) on the same machine, over the budget; the cut between the two runs is in section 1.4.
 
 ### 1.1 The macro
 
@@ -40,19 +42,19 @@ The table gives the binding rows and the main rows of the project's own.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| readback error, 0.2 to 0.4 Vp | at most 15 % | 11.16 % | ff_hot | met, drawn core |
+| readback error, 0.2 to 0.4 Vp | at most 15 % | 11.17 % | ff_hot | met, drawn core |
 | the same, 20 mismatch samples | at most 15 % | 2.77 % | tt | met, drawn core |
 | readback error, 0.25 to 0.4 Vp (stretch) | at most 8 % | 8.08 % | ff_hot | missed, drawn core (stretch) |
 | the same, 20 mismatch samples (stretch) | at most 8 % | 1.62 % | tt | met, drawn core |
-| output with no input, less 0.85 V | within 8 mV | 0.66 mV | ff_hot | met, drawn core |
-| the same, mean and 3 sigma of 20 samples | within 8 mV | 4.65 mV | tt | met, drawn core |
-| output at 0.4 Vp, less 0.65 V | within 8 mV | 3.10 mV | ff_hot | met, drawn core |
-| the same, mean and 3 sigma of 20 samples | within 8 mV | 7.12 mV | tt | met, drawn core |
+| output with no input, less 0.85 V | within 8 mV | 0.65 mV | ff_hot | met, drawn core |
+| the same, mean and 3 sigma of 20 samples | within 8 mV | 4.63 mV | tt | met, drawn core |
+| output at 0.4 Vp, less 0.65 V | within 8 mV | 3.11 mV | ff_hot | met, drawn core |
+| the same, mean and 3 sigma of 20 samples | within 8 mV | 7.14 mV | tt | met, drawn core |
 | zero anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 0.81 mV | ss | met, drawn core |
-| full-scale anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 1.57 mV | ff | met, drawn core |
-| zero loop phase margin | at least 55 deg | 62.5 deg at 2.65 MHz | ff_hot | met, drawn core |
-| full-scale loop phase margin | at least 55 deg | 81.7 deg at 1.37 MHz | ff_hot | met, drawn core |
-| both loops at ff, 1.32 V, -40 C | at least 55 deg | 72.1 and 76.4 deg | ff | met, drawn core |
+| full-scale anchor at 1.08 V, 125 C, no mismatch | within 2.5 mV | 1.58 mV | ff | met, drawn core |
+| zero loop phase margin | at least 55 deg | 64.2 deg at 2.60 MHz | ff_hot | met, drawn core |
+| full-scale loop phase margin | at least 55 deg | 83.1 deg at 1.42 MHz | ff_hot | met, drawn core |
+| both loops at ff, 1.32 V, -40 C | at least 55 deg | 72.5 and 72.3 deg | ff | met, drawn core |
 | 5 mV step of the 0.85 V target | at most 10 % | 1.10 % | ff_hot | met, drawn core |
 | 5 mV step of the 0.65 V target | at most 10 % | 0.94 % | ss_cold | met, drawn core |
 | both steps at ff, 1.32 V, -40 C | at most 10 % | 4.92 and 3.88 % | ff | met, drawn core |
@@ -63,10 +65,17 @@ The table gives the binding rows and the main rows of the project's own.
 | test buffer as a follower into 50 pF | at least 55 deg | 73.7 deg | ff_hot | met |
 | supply power, buffer on | at most 400 uW | 322.7 uW | tt | met, drawn core |
 | enable through the logic, two amplitudes, whole macro | at most 15 % | 11.00 % | ff_hot | met, drawn core (4.38 % at tt) |
+| model output against the transistors, 0 to 0.4 Vp | at most 10 mV | 4.55 mV | ff_hot | met, model against the drawn core (0.80 mV at ss_cold, 0.83 at tt) |
+| controller's self-checking bench and reset test | 0 failures, 0 unknown | 0, 0 | | met, RTL in Icarus |
+| controller routed: violations, slow and fast slack with 5% derate | 0, at least 0 ns | 0, 0.31 ns, 0.10 ns | | met, routed layout |
 | bias generator start-up from enable and from the rails | at most 200 ns | 75.9 ns | ff_hot | met |
 | nbias unit current | 2.5 to 10 uA | 3.13 to 7.94 uA | | met |
 | lock threshold and release | 40 to 180 mV, at least 20 mV | 76.5 to 162.2, 62.4 mV | | met |
 | controller through d_cosim: outputs toggled, hold release | 0 missing, at most 600 ns | 0, 513 ns | | met |
+
+The Verilog-A model's worth is its speed. In the same run the model bench simulated the model and the calibrated core (loops closed, det_array as drawn) on the same amplitudes, 0 to 0.4 Vp: the model took 1.20, 1.15 and 1.00 CPU-seconds and the transistors 151.1, 183.4 and 143.9 at tt, ss_cold and ff_hot, a ratio of 126 to 159 (143 over the three corners together), while the outputs agreed within 0.83, 0.80 and 4.55 mV. The model notes give its equations and fit, and `doc/linearity.md` and `doc/temperature.md` its records from 0 to 0.5 Vp and from -40 to 125 C.
+
+The controller, routed by OpenROAD-flow-scripts on the kit's standard cells in the same run (`make flow`), has 117 logic cells (2540 um2 after synthesis, 2907 um2 placed at 49% of the core) on a die of 114.69 um by 114.69 um, no violation after detailed routing, and at a 50 ns clock with a 5% derate setup and hold slack of 9.64 and 0.31 ns at the slow corner and 9.86 and 0.10 ns at the fast corner.
 
 A second mismatch draw of the drawn core (`signoff sim signoff/moudet.toml sweep --corner tt --seed 7`, 2026-12-24, commit da65f77) read 6.10 mV (zero anchor, mean 0.21 mV, sigma 1.96 mV) and 6.51 mV (full-scale anchor, mean 1.68 mV, sigma 1.61 mV) as the 3-sigma bound, against 4.65 and 7.12 mV (sigma 1.47 and 1.70 mV) on the locked draw. Both rows are met on both draws, the full-scale anchor by 0.9 mV on the locked draw, and the zero anchor's sigma misses the 1.8 mV that the mismatch notes aim at on the second draw.
 
@@ -118,21 +127,26 @@ The drawn array is shown below (`make layout`). The main detector and the full-s
 
 ### 1.4 CPU time
 
-The clone's run took 38 min 41 s on 8 cores, over the 30 minutes that CI aims at, and `time` counted 199.2 CPU-minutes (198.0 user, 1.2 system) for the whole of `.ci/run`, within the 200 CPU-minute target with no margin. On a 2-core machine that is about 100 minutes of simulation. The table gives each testbench's share, counted by `python3 -m moudet.runtime build/signoff/*` from the run folders. It brackets each run by wall time, with no other simulation on the machine.
+The clone's run of commit b4f80fc took 37 min 39 s on 8 cores, over the 30 minutes that CI aims at, and `time` counted 187.0 CPU-minutes (185.5 user, 1.5 system) for the whole of `.ci/run`, within the 200 CPU-minute budget by 13. On a 2-core machine that would be about 94 minutes of parallel work and the run's serial part, near 100 minutes in all; that is an estimate, not a run. The table gives each testbench's share. The simulation testbenches are counted by `python3 -m moudet.runtime build/signoff/*` from the run folders, which brackets each run by wall time (from its deck to the last file it wrote) and so counts a little high on a full machine: the rows add up to more than `time` counted. The model bench and its planted fault are counted from the CPU seconds that the bench prints for its own ngspice runs.
 
 | Testbench | Runs | CPU minutes |
 |---|---|---|
-| sweep | 25 | 76.0 |
-| loops | 4 | 65.8 |
-| steps | 4 | 21.2 |
-| startup | 3 | 11.8 |
-| top | 3 | 11.1 |
-| op | 3 | 6.3 |
+| sweep | 25 | 64.6 |
+| loops | 4 | 50.0 |
+| steps | 4 | 21.3 |
+| startup | 3 | 12.1 |
+| top | 3 | 10.9 |
+| model (fit, model and transistor runs) | 3 | 8.1 |
+| model again, with the planted loop-amplifier fault | 3 | 6.8 |
+| op | 3 | 6.1 |
 | power | 1 | 3.0 |
 | match, testpin, bias, lock, ctrl_smoke, buffer | 51 | 2.5 |
-| total | 94 | 197.7 |
+| flow (OpenROAD, one thread; 154 CPU-seconds in a run of commit 237430a, not counted in this one) | 1 | about 2.6 |
+| the rest: Python environment, unit tests, Icarus, extraction, DRC, LVS, the other faults | | not counted apart |
 
-The whole-macro testbenches (startup, top, power) took 26 CPU-minutes, against 89 in the run of cfa0070, whose figures are upper bounds from a shared machine. They now run at `xtrtol` 7, which cut a startup run at tt from 244k to 108k time points (core notes, entry 17). The loops record still starts at 4 us, because the coupled pair's slow mode at ss_cold leaves the full-scale output moving by more than 50 uV over a record from 3 us (loops notes, section 5). The model, the controller's flow and the abuse records are not built yet and will add to the run.
+An earlier clone run of commit acf9459 counted 203.3 CPU-minutes (201.7 user) in 42 min 28 s, with the sweep at 80.3 and the loops at 54.4 by the same count. Between the two runs the sweep's amplitude steps and the loops' records were allowed to start earlier (from 1.4 and 1.5 us instead of 1.6 and 2 us), which removes a few microseconds of simulation in all, not 16 CPU-minutes; most of the difference is the machine's own spread from run to run, which the design review of abf1c57 also saw (198 against 225 CPU-minutes for one commit). The budget therefore holds with 13 minutes to spare on this run, and may not on a busier one.
+
+The cut against the 198 CPU-minutes of da65f77 comes from stopping the settle once the loops have settled (design review R4-1). Each `loops` transient pauses past a candidate record from 1.5 us on, in steps of 0.25 us, keeps the first that closes on itself, and otherwise goes on to the 4 us of before: tt and ff now record from 1.5 to 2 us and ss_cold from 2.75 to 3.25 us, so the bench fell from 65.8 to 50.0 CPU-minutes. Each `sweep` and `model` run pauses before its amplitude steps at 1.4 us and moves them on by 0.1 us while either replica still drifts, up to the 2 us of before: of the 21 typical-corner runs 14 started their steps at 1.4 to 1.6 us, 5 at 1.8 us and 2 at 2 us, and ff_hot at 1.8 us. No row, sample count or corner was eased. The whole-macro testbenches (startup, top, power) took 26 CPU-minutes, as before.
 
 ## 2 Use
 
@@ -165,10 +179,13 @@ Other targets serve the design work, and their results are committed with the ru
 | `make model` | compiles the Verilog-A model of the core (`model/moudet.va`) with OpenVAF into `build/model/moudet.osdi` |
 | `make linearity` | sweeps the model from 0 to 0.5 Vp at the three corners and writes `doc/linearity.md` |
 | `make temperature` | runs the model from -40 to 125 C at three supplies, checks it once against the transistors and writes `doc/temperature.md` |
+| `make flow` | runs the controller through the OpenROAD flow into `build/flow` (synthesis, floorplan, placement, clock tree, routing) and reports each corner's slack |
+| `make abuse` | runs the abuse records (late tone, test select, enable toggle, lost tone, overdrive) and writes `doc/abuse.md` |
+| `make plots` | draws the datasheet's curves into `doc/plots` from the run folders of a sign-off run (`PLOT_RUN`, default `build/signoff/moudet`) |
 
 The tools used are ngspice with the kit's OSDI models, OpenVAF, Icarus Verilog (also
 through ngspice's `d_cosim`), KLayout with its Python module and the kit's PCells,
-Magic and Netgen (through `signoff`), and Python 3.11 with NumPy.
+Magic and Netgen (through `signoff`), Yosys and OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) for the controller, and Python 3.11 with NumPy (and matplotlib for `make plots`).
 
 ## 3 Layout of the repository
 
@@ -180,15 +197,16 @@ The table lists where each part lives.
 | `circuit/` | core and top levels, connections only, and the controller's `d_cosim` wrapper |
 | `rtl/` | controller RTL and its cosimulation wrapper |
 | `benches/` | ngspice testbenches, one a figure group |
-| `moudet/` | measurement code that the benches' post scripts call, and the readback table |
+| `moudet/` | measurement code that the benches' post scripts call, the readback table, the model's fit and bench, and the generators of the datasheet's table, curves and abuse records |
 | `tests/` | unit tests, test cases and the controller's Icarus testbenches |
 | `model/` | Verilog-A model of the detectors and loops, and the SPICE subcircuit that joins them |
+| `flow/` | the controller's OpenROAD flow configuration, constraints and per-corner slack script |
 | `layout/` | the `klayout.db` script that draws det_array, and the finger merge of its extraction |
 | `signoff/` | sign-off configurations (the macro, the drawn det_array, the operating-point rules), locked limits and the pending list |
-| `doc/` | design review table, crossing-corner record, layout picture and notes on design failures |
+| `doc/` | datasheet and its curves, design review table, abuse, crossing-corner, linearity and temperature records, layout picture and notes on design failures |
 
 ## 4 Simulation cost
 
-A 2.4 GHz tone forces about 60,000 to 85,000 time steps per simulated microsecond. On the schematic the core (three detectors, both loops, bias generator, lock detector and the idle test mux) costs about 60 s of CPU per simulated microsecond at tt, and the whole macro with the controller and the test buffer about 250 s. The drawn det_array costs 1.26 times the schematic once its fingers are merged and its resistor body nets are shunted (the extraction notes give the causes), so the `sweep` testbench takes 3.4 CPU-minutes a run at tt. Every testbench starts from an enable with the line drivers pre-charged and keeps only the windows its measurement needs.
+A 2.4 GHz tone forces about 60,000 to 85,000 time steps per simulated microsecond. On the schematic the core (three detectors, both loops, bias generator, lock detector and the idle test mux) costs about 60 s of CPU per simulated microsecond at tt, and the whole macro with the controller and the test buffer about 250 s. The drawn det_array costs 1.26 times the schematic once its fingers are merged and its resistor body nets are shunted (the extraction notes give the causes), so the `sweep` testbench took 2.6 CPU-minutes a run on average in the CI run of b4f80fc (3.4 at tt before its amplitude steps were allowed to start once the loops settle). Every testbench starts from an enable with the line drivers pre-charged and keeps only the windows its measurement needs.
 
 The CPU minutes of each testbench in the recorded CI run are counted by `python3 -m moudet.runtime build/signoff/*` from the run folders (from each deck to the last file its run wrote), and are given in section 1.
