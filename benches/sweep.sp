@@ -21,13 +21,12 @@ Benv env 0 v = pwl(time - 1u*v(delay), 0, 0, 1.4u, 0, 1.401u, 0.2, 1.6u, 0.2, 1.
 * The schedule is tried from 1.4 us. Both replicas settle within about
 * 25 uV by 1.6 us at tt and by 1.8 us at ff, while the coupled pair's
 * slow mode leaves them some 2 mV off at 2 us at ss (loops notes,
-* section 1.2). The run pauses just before the
-* schedule would start and looks at the last 150 ns of the settle, in
-* three 50 ns windows, so that the bottom of a ring does not pass for a
-* settled output. If the zero replica moved by 15 uV or more, or the
-* full-scale replica by 40 uV or more, between two neighbouring windows,
-* the schedule is moved on
-* by 0.1 us and the run goes on, up to the 2 us settle that every run
+* section 1.2). The run pauses just before the schedule would start and
+* looks at the last 150 ns of the settle, in three 50 ns windows, so
+* that the bottom of a ring does not pass for a settled output. If the
+* zero replica moved by 15 uV or more, or the full-scale replica by
+* 40 uV or more, between two neighbouring windows, the schedule is moved
+* on by 0.1 us and the run goes on, up to the 2 us settle that every run
 * took before. With the loops' 0.15 to 0.2 us time constant at tt and ff
 * those bounds leave at most about 50 uV on the main output in the 0 Vp
 * window (the main detector at 0 Vp is the zero replica's twin) and in

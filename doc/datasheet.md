@@ -152,7 +152,7 @@ The controller `moudet_ctrl` runs from `clk` at 20 MHz (50 ns a cycle). The tabl
 
 ## 7 Layout
 
-det_array, the three detectors with their capacitors, is drawn as one common-centroid group by `layout/det_array.py` and measures 228.7 um by 228.3 um (52,224 um2). The main detector and the full-scale replica are mirrored about the horizontal axis, and the zero replica takes the columns that map onto themselves. The other blocks are simulated as schematics with estimated wire loads. The layout notes give the placement and the unit sizes.
+det_array, the three detectors with their capacitors, is drawn as one common-centroid group by `layout/det_array.py` and measures 228.7 um by 228.3 um (52,224 um2, the script's output in the layout notes, section 2, from `signoff run signoff/det_array.toml` at commit abf1c57; the CI run of b4f80fc drew the same array). The main detector and the full-scale replica are mirrored about the horizontal axis, and the zero replica takes the columns that map onto themselves. The other blocks are simulated as schematics with estimated wire loads. The layout notes give the placement and the unit sizes.
 
 ![det_array layout](det_array_layout.png)
 
