@@ -7,9 +7,10 @@
 .include circuit/moudet_top.sp
 
 .param t_en=200n
+.param vdd_start={vdd} t_ramp=1n
 
-* supply
-Vsup   vsup 0 {vdd}
+* supply, constant unless a testbench ramps it from vdd_start
+Vsup   vsup 0 pwl(0 {vdd_start} {t_ramp} {vdd})
 Rsup   vsup vdd 1
 
 * anchor targets through 10 kohm
@@ -25,9 +26,10 @@ Bmain  main_s 0 v = v(env)*sin(6.283185307e9*2.4*time)
 Rmain  main_s rf_in 50
 
 * 20 MHz clock, reset, enable and test select through 100 ohm, 100 ps edges
+.param t_rst=60n
 Vclk   clk_s 0 pulse(0 {vdd} 12.5n 100p 100p 24.9n 50n)
 Rclk   clk_s clk 100
-Vrst   rst_s 0 pwl(0 0 60n 0 60.1n {vdd})
+Vrst   rst_s 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
 Rrst   rst_s rst_n 100
 Ven    en_s 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
 Ren    en_s en 100

@@ -54,13 +54,17 @@ def top_figures(path, curve):
     return {"error_pct": _worst(amp, out, ERROR_RANGE, curve, path)}
 
 
+def top_and_settling(folder):
+    return top_figures(folder / "top_points.txt", read_curve()) | measure_startup(folder)
+
+
 #----------------------------------------------------------------------
 # Commands
 #----------------------------------------------------------------------
 
 COMMANDS = {
     "sweep":   lambda folder: sweep_figures(folder / "sweep_points.txt", read_curve()),
-    "top":     lambda folder: top_figures(folder / "top_points.txt", read_curve()),
+    "top":     top_and_settling,
     "loops":   measure_loops,
     "steps":   measure_steps,
     "startup": measure_startup,

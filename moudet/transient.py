@@ -15,6 +15,8 @@ BEFORE_STEP_S   = 100e-9
 FINAL_FRACTION  = 0.2
 FINAL_WINDOW_S  = 0.5e-6
 BAND_V          = 2e-3
+ANCHOR_BAND_V   = 8e-3
+TARGETS_V       = {"zero": 0.85, "full": 0.65}
 SMALLEST_STEP_V = 1e-3
 
 
@@ -101,8 +103,10 @@ def measure_steps(folder):
 # Settling from enable
 #----------------------------------------------------------------------
 
-def settle_time(time, value, en_s, end_s):
-    """Time from en_s to the last exit from final +/- 2 mV, final being the mean of the last 0.5 us."""
+def settle_time(time, value, en_s, end_s, target=None):
+    """Time from en_s to the last exit from final +/- 2 mV, final being the mean of the 0.5 us before end_s.
+
+    Points after end_s are left out, because a testbench may go on to other stimuli there."""
     if end_s - en_s <= FINAL_WINDOW_S:
         raise MeasureError(f"record ends {(end_s - en_s) * 1e6:.3g} us after enable, too short for the final window")
     if time[0] > en_s or time[-1] < end_s - RIPPLE_PERIODS * RF_PERIOD_S:
@@ -112,9 +116,12 @@ def settle_time(time, value, en_s, end_s):
     time, value = remove_ripple(time, value)
     final_start = end_s - FINAL_WINDOW_S
     final = mean_between(time, value, final_start, min(end_s, time[-1]))
+    if target is not None and abs(final - target) > ANCHOR_BAND_V:
+        raise MeasureError(f"final value {final:.4f} V is {(final - target) * 1e3:.1f} mV from {target:g} V, "
+                           f"so the loop has not settled on its anchor")
 
-    after = time >= en_s
-    time, excess = time[after], np.abs(value[after] - final) - BAND_V
+    inside = (time >= en_s) & (time <= end_s)
+    time, excess = time[inside], np.abs(value[inside] - final) - BAND_V
     outside = np.flatnonzero(excess > 0)
     if len(outside) == 0:
         return 0.0
@@ -137,7 +144,8 @@ def measure_startup(folder):
     figures = {}
     for name, value in (("zero", out_zero), ("full", out_full)):
         try:
-            figures[f"{name}_settle_us"] = 1e6 * settle_time(time, value, times["en_s"], times["end_s"])
+            figures[f"{name}_settle_us"] = 1e6 * settle_time(time, value, times["en_s"], times["end_s"],
+                                                             TARGETS_V[name])
         except MeasureError as error:
             raise MeasureError(f"{name} output: {error}") from None
     return figures

@@ -9,6 +9,7 @@ from conftest import CASES, assert_failed, place, run_bench
 from moudet.bench import sweep_figures, top_figures
 from moudet.readback import read_curve
 from moudet.records import MeasureError
+from test_transient import approach, last_exit, ringing, write_startup
 
 
 #----------------------------------------------------------------------
@@ -72,9 +73,12 @@ def test_sweep_command(tmp_path):
 
 def test_top_command(tmp_path):
     committed_points(tmp_path / "top_points.txt", {0: 0, 0.2: 0.191, 0.4: 0.416})
+    write_startup(tmp_path, approach, ringing)
     run = run_bench("top", tmp_path)
     assert run.code == 0, run.stderr
-    assert run.figures == pytest.approx({"error_pct": 4.5}, abs=1e-4)
+    assert run.figures == {"error_pct": pytest.approx(4.5, abs=1e-4),
+                           "zero_settle_us": pytest.approx(last_exit(approach, 0.85) * 1e6, abs=0.01),
+                           "full_settle_us": pytest.approx(last_exit(ringing, 0.65) * 1e6, abs=0.01)}
 
 
 #----------------------------------------------------------------------
@@ -105,6 +109,11 @@ def test_top_command_fails_on_bad_file(tmp_path, case):
 
 
 def test_top_command_fails_without_file(tmp_path):
+    assert_failed(run_bench("top", tmp_path))
+
+
+def test_top_command_fails_without_settling_record(tmp_path):
+    committed_points(tmp_path / "top_points.txt", {0: 0, 0.2: 0.191, 0.4: 0.416})
     assert_failed(run_bench("top", tmp_path))
 
 

@@ -200,14 +200,21 @@ def test_exact_settling_instants():
     assert 0.5e-6 < last_exit(ringing, 0.65) < 1.5e-6
 
 
-@pytest.mark.parametrize("zero, full", [(approach, ringing), (ringing, approach)])
+def ringing_at_zero(time):
+    return ringing(time) + 0.2
+
+
+def approach_at_full(time):
+    return approach(time) - 0.2
+
+
+@pytest.mark.parametrize("zero, full", [(approach, ringing), (ringing_at_zero, approach_at_full)])
 def test_settling_known_answer(tmp_path, zero, full):
     write_startup(tmp_path, zero, full)
     run = run_bench("startup", tmp_path)
     assert run.code == 0, run.stderr
-    expected = {approach: last_exit(approach, 0.85), ringing: last_exit(ringing, 0.65)}
-    assert run.figures == {"zero_settle_us": pytest.approx(expected[zero] * 1e6, abs=0.01),
-                           "full_settle_us": pytest.approx(expected[full] * 1e6, abs=0.01)}
+    assert run.figures == {"zero_settle_us": pytest.approx(last_exit(zero, 0.85) * 1e6, abs=0.01),
+                           "full_settle_us": pytest.approx(last_exit(full, 0.65) * 1e6, abs=0.01)}
 
 
 def test_output_already_in_band_settles_at_once():
@@ -227,6 +234,20 @@ def test_output_settling_inside_final_window_fails():
     value = 0.85 - 0.05 * np.exp(-np.clip(time - 2.4e-6, 0, None) / 50e-9) + ripple(time, 17)
     with pytest.raises(MeasureError):
         settle_time(time, value, EN_S, END_S)
+
+
+def test_record_past_end_is_left_out():
+    time = simulator_time(END_S + 0.5e-6, 19)
+    later = np.where(time > END_S + 0.1e-6, 20e-3, 0.0)
+    value = 0.85 + 0.1 * (1 - first_order(time - EN_S)) + later + ripple(time, 19)
+    expected = TAU_S * np.log(0.1 / 2e-3)
+    assert settle_time(time, value, EN_S, END_S) == pytest.approx(expected, abs=5e-9)
+
+
+@pytest.mark.parametrize("zero_offset, full_offset", [(0.0, 0.05), (0.05, 0.0)])
+def test_loop_settled_off_its_anchor_fails(tmp_path, zero_offset, full_offset):
+    write_startup(tmp_path, lambda time: approach(time) + zero_offset, lambda time: ringing(time) + full_offset)
+    assert_failed(run_bench("startup", tmp_path))
 
 
 def test_record_too_short_for_final_window_fails(tmp_path):
