@@ -89,22 +89,23 @@ If127  0    jf   sin(0 {ai} {127*fb}  0 0 150)
 * stall at rf_ref (timestep too small). The record grid stays at 0.2 ns.
 *
 * Each record is one fundamental period. It starts at 1.5 to 2 us where
-* both loops have settled by then (tt and ff), and up to 4 us where the
+* both loops have settled by then (tt and ff), and later where the
 * coupled pair's slow mode is still moving (ss): the transient pauses
-* just past each candidate record, from 1.5 us in steps of 0.25 us, and
-* keeps the first that closes on itself and sits on its targets; the
-* last candidate starts at 4 us, as every record did before (loops
-* notes, section 1.2). A slow corner costs no more than that record.
+* just past each candidate record, from 1.5 us in strides of 0.25 us,
+* and keeps the first that closes on itself and sits on its targets.
+* The last candidate starts at 5.5 us; at ss_cold the voltage record
+* from 4 us still opens by about 55 uV (loops notes, section 1.2).
 * ngspice logs each pause as a failed analysis ("doAnalyses: pause
 * requested", or at a run's first pause "Too many iterations without
 * convergence", the code of the time step it was retrying); the run
 * resumes from there (loops notes, section 1.2).
-set kmax = 10
+set kmax = 16
 let early   = 1.5u
+let stride  = 0.25u
 let record  = 4u
-let stop    = early + 10*0.25u + record
+let stop    = early + $kmax*stride + record
 let samples = floor(record/0.2n + 0.5)
-let step    = floor(0.25u/0.2n + 0.5)
+let step    = floor(stride/0.2n + 0.5)
 
 * voltage injection
 set k = 0
@@ -154,7 +155,7 @@ while $searching
     setplot $whole
     delete all
     if $k lt $kmax
-      let pause = early + $k*0.25u + record + 1n
+      let pause = early + $k*stride + record + 1n
       stop when time > $&pause
     end
     resume
@@ -212,7 +213,7 @@ while $searching
     setplot $whole
     delete all
     if $k lt $kmax
-      let pause = early + $k*0.25u + record + 1n
+      let pause = early + $k*stride + record + 1n
       stop when time > $&pause
     end
     resume

@@ -18,9 +18,9 @@ Venv env 0 0
 * default, which more than doubles the steps under the tone. The core
 * testbenches run at 7.
 set xtrtol=7
-tran 30p 6.1u
+tran 30p 3.7u
 wrdata startup.txt v(xtop.out_zero) v(xtop.out_full)
 echo "en_s 1.10005e-6" > startup_times.txt
-echo "end_s 6.1e-6" >> startup_times.txt
+echo "end_s 3.7e-6" >> startup_times.txt
 .endc
 .end

@@ -12,7 +12,7 @@ top: whole macro from power-up to readback, en high, test pin on out
 .param vdd_start=0 t_ramp=100n t_rst=30n t_en=1p
 
 * main input: idle while the loops settle, then 0.2 and 0.4 Vp
-Venv env 0 pwl(0 0 4.1u 0 4.101u 0.2 4.3u 0.2 4.301u 0.4 4.5u 0.4)
+Venv env 0 pwl(0 0 2.7u 0 2.701u 0.2 2.9u 0.2 2.901u 0.4 3.1u 0.4)
 
 .save v(out) v(xtop.out_zero) v(xtop.out_full)
 
@@ -21,10 +21,10 @@ Venv env 0 pwl(0 0 4.1u 0 4.101u 0.2 4.3u 0.2 4.301u 0.4 4.5u 0.4)
 * default, which more than doubles the steps under the tone. The core
 * testbenches run at 7.
 set xtrtol=7
-tran 30p 4.5u
-meas tran out_a000 avg v(out) from=4.05u to=4.1u
-meas tran out_a200 avg v(out) from=4.25u to=4.3u
-meas tran out_a400 avg v(out) from=4.45u to=4.5u
+tran 30p 3.1u
+meas tran out_a000 avg v(out) from=2.65u to=2.7u
+meas tran out_a200 avg v(out) from=2.85u to=2.9u
+meas tran out_a400 avg v(out) from=3.05u to=3.1u
 
 echo "# amp_vp out_v" > top_points.txt
 echo "0.000 $&out_a000" >> top_points.txt
@@ -33,6 +33,6 @@ echo "0.400 $&out_a400" >> top_points.txt
 
 wrdata startup.txt v(xtop.out_zero) v(xtop.out_full)
 echo "en_s 100e-9" > startup_times.txt
-echo "end_s 4.1e-6" >> startup_times.txt
+echo "end_s 2.7e-6" >> startup_times.txt
 .endc
 .end

@@ -14,7 +14,7 @@ Xdrvz  ota_zero vg nbias hold vdd vss vg_drive
 
 * full-scale loop
 Xotaf  vref_full sense_full ota_full nbias vdd vss ota5t
-Xdrvf  ota_full vp nbias hold vdd vss vp_drive
+Xdrvf  ota_full vp nbias hold bias_en vdd vss vp_drive
 
 * bias and lock
 Xbias  bias_en nbias vdd vss bias_gen

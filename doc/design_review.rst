@@ -252,13 +252,12 @@ startup and core testbenches). The table adds its findings.
        1.08 V, 125 C with ``bias_en`` low for 0.3 us, against 214 and
        177 uA in operation. The vp driver had the same fault before.
      - medium
-     - Not fixed in the landed drivers. A candidate pulled both gates to
-       vdd and ``vg`` to 0 V while nbias is off, and drew 0.10 to 6.65 uA
-       in power-down (``standby`` testbench, schematic, 2026-12-24). From
-       that state the hold needed a line booster to start within 0.92 to
-       1.62 us, because the pre-charge switch is nearly off at mid-rail at
-       ss_cold. The candidate was taken back out because its two-stage vp
-       driver lost the loops record at ss_cold (core notes, entry 15).
+     - Half fixed. The vp driver's gate is held at vss and its line
+       resistor opened in power-down, which turns the detectors' loads off
+       (R5-1, core notes, entry 18). The vg driver's gate still floats. An
+       earlier candidate that also pulled ``vg`` to 0 V was taken back out
+       because its two-stage vp driver lost the loops record at ss_cold
+       (core notes, entry 15).
      - Listed on ``signoff/pending`` as ``power_down_line_drivers``.
    * - R3-8
      - The zero loop's crossover reaches 2.98 MHz at ff, 1.32 V, -40 C on
@@ -524,3 +523,24 @@ and where it stands.
        injection, would lower it. The rows keep their margin meanwhile.
      - Loops notes, section 1.2 (scratch run of the testbench,
        2026-12-24).
+
+5 Findings after sign-off
+-------------------------
+
+The table gives a fault found after the macro was signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - First enable after a supply ramp: the vp driver's gate sat at vdd,
+       so the full-scale anchor took 3.4 us at tt.
+     - high
+     - Gate held at vss in power-down, pre-charged by a driver copy.
+     - ``startup`` and ``top`` testbenches.

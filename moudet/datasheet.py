@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,6 +22,9 @@ VIEWS = {
 EXTRACTED = "* det_array, extracted by the project"   # line of a run's cells.spice
 DRAWN     = "extracted det_array, other blocks schematic"
 SCHEMATIC = "schematic"
+
+# an ideal source into nbias in a run's deck, in place of bias_gen
+IDEAL_BIAS = re.compile(r"^I\S*\s+\S+\s+nbias\s+(?:dc\s+)?([0-9.]+)u\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 #----------------------------------------------------------------------
@@ -59,21 +63,34 @@ def read_table(path):
     return rows
 
 
+def _text(path):
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+
 def read_benches(run):
-    """{bench: view} from the cell list of each bench's first run folder.
+    """{bench: view} from the cell list and deck of each bench's first run folder.
 
     signoff marks every simulated value 'schematic' in values.csv, because the
-    project extracts det_array itself; the cell list of the run says which."""
+    project extracts det_array itself; the cell list of the run says which. A
+    deck that feeds nbias from an ideal source says so as well, and a command
+    bench writes header.spice in place of a deck."""
     found = {}
-    for folder in sorted((Path(run) / "spec").glob("*/*/cells.spice")):
-        bench = folder.parent.parent.name
+    for cells in sorted((Path(run) / "spec").glob("*/*/cells.spice")):
+        bench = cells.parent.parent.name
         if bench in found:
             continue
-        try:
-            text = folder.read_text(errors="replace")
-        except OSError as error:
-            raise MeasureError(f"{folder}: cannot read ({error.strerror})") from None
-        found[bench] = DRAWN if EXTRACTED in text else SCHEMATIC
+        found[bench] = DRAWN if EXTRACTED in _text(cells) else SCHEMATIC
+        deck = cells.parent / "run.sp"
+        if not deck.exists():
+            if (cells.parent / "header.spice").exists():
+                continue    # a command bench, which has no deck
+            raise MeasureError(f"{cells.parent}: no run.sp")
+        ideal = IDEAL_BIAS.search(_text(deck))
+        if ideal:
+            found[bench] += f", nbias from an ideal {float(ideal[1]):g} uA source instead of bias_gen"
     return found
 
 

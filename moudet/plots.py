@@ -10,7 +10,7 @@ import numpy as np
 
 from moudet.loopgain import LOOPS, loop_gain, middlebrook, read_tones
 from moudet.readback import error_pct, read_curve
-from moudet.records import MeasureError, read_points, read_wrdata
+from moudet.records import MeasureError, read_points, read_values, read_wrdata
 from moudet.transient import remove_ripple
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -94,14 +94,17 @@ def calibrated_error(plt, root, path, note):
 def startup(plt, root, path, note):
     figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
     for corner in CORNERS:
-        time, (zero, full) = read_wrdata(_folder(root, "startup", corner) / "startup.txt", 2)
+        folder = _folder(root, "startup", corner)
+        en_s = read_values(folder / "startup_times.txt", ("en_s",))["en_s"]
+        time, (zero, full) = read_wrdata(folder / "startup.txt", 2)
         for axis, value in zip(axes, (zero, full)):
             t, v = remove_ripple(time, value)
-            axis.plot(1e6 * (t - 200e-9), v, color=COLOURS[corner], label=corner)
+            axis.plot(1e6 * (t - en_s), v, color=COLOURS[corner], label=corner)
     for axis, title, target in zip(axes, ("zero replica", "full-scale replica"), (0.85, 0.65)):
         axis.axhspan(target - 2e-3, target + 2e-3, color="0.8")
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("time from en (us)")
+        axis.set_xlim(left=-0.2)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("replica output (V)")
     axes[0].legend(fontsize=8)

@@ -2,6 +2,8 @@
 # test_datasheet.py    electrical table of the datasheet
 #======================================================================
 
+import shutil
+
 import pytest
 
 from moudet.datasheet import (BEGIN, END, electrical_table, insert, read_benches, read_netlists,
@@ -20,8 +22,23 @@ def table(name="table.md", values="values.csv", benches=None):
 def test_each_row_names_its_view():
     lines = table()
     assert lines[2].endswith("| extracted det_array, other blocks schematic |")
-    assert lines[3].endswith("| schematic |")
+    assert lines[3].endswith("| schematic, nbias from an ideal 5 uA source instead of bias_gen |")
     assert lines[4].endswith("| model against the extracted core |")
+
+
+def test_bench_without_deck_fails(tmp_path):
+    shutil.copytree(f"{CASES}/run", tmp_path / "run")
+    (tmp_path / "run" / "spec" / "testpin" / "tt" / "run.sp").unlink()
+    with pytest.raises(MeasureError):
+        read_benches(tmp_path / "run")
+
+
+def test_command_bench_needs_no_deck(tmp_path):
+    shutil.copytree(f"{CASES}/run", tmp_path / "run")
+    folder = tmp_path / "run" / "spec" / "testpin" / "tt"
+    (folder / "run.sp").unlink()
+    (folder / "header.spice").write_text("* tt\n")
+    assert read_benches(tmp_path / "run")["testpin"] == "schematic"
 
 
 def test_rows_out_of_order_fail():

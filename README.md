@@ -60,9 +60,9 @@ The table gives the binding rows and the main rows of the project's own.
 | both steps at ff, 1.32 V, -40 C | at most 10 % | 4.92 and 3.88 % | ff | met, drawn core |
 | enable to zero anchor within 2 mV | at most 2 us | 1.09 us | ff_hot | met, drawn core |
 | enable to full-scale anchor within 2 mV | at most 2 us | 1.64 us | ss_cold | met, drawn core |
-| test pin against the selected node, 50 pF | at most 10 mV | 0.62 mV | ss_cold | met |
-| the same, 30 mismatch samples | at most 10 mV | 3.93 mV | tt | met |
-| test buffer as a follower into 50 pF | at least 55 deg | 73.7 deg | ff_hot | met |
+| test pin against the selected node, 50 pF | at most 10 mV | 0.62 mV | ss_cold | met, buffer biased by an ideal 5 uA unit, not `bias_gen` |
+| the same, 30 mismatch samples | at most 10 mV | 3.93 mV | tt | met, buffer biased by an ideal 5 uA unit, not `bias_gen` |
+| test buffer as a follower into 50 pF | at least 55 deg | 73.7 deg | ff_hot | met, buffer biased by an ideal 5 uA unit, not `bias_gen` |
 | supply power, buffer on | at most 400 uW | 322.7 uW | tt | met, drawn core |
 | enable through the logic, two amplitudes, whole macro | at most 15 % | 11.00 % | ff_hot | met, drawn core (4.38 % at tt) |
 | model output against the transistors, 0 to 0.4 Vp | at most 10 mV | 4.55 mV | ff_hot | met, model against the drawn core (0.80 mV at ss_cold, 0.83 at tt) |

@@ -36,7 +36,7 @@ The macro has one supply. Every analog input is high impedance at DC.
 | rst_n | digital input | | asynchronous reset, synchronous release |
 | en | digital input | | enable, synchronised |
 | test_sel0, test_sel1 | digital inputs | | test select code: 0 off, 1 `out`, 2 `vg`, 3 `vp` |
-| ready | digital output | | both loops locked, and no test selection changed in the last 2.5 us |
+| ready | digital output | | the replicas held apart by the lock threshold for 16 cycles after the hold, and no test selection changed in the last 2.5 us; it does not show that the anchors have settled |
 
 ## 3 Operating conditions
 
@@ -103,7 +103,7 @@ The table gives every row of the specification and of the project's own sign-off
 
 Two figures a user needs are not rows of the sign-off and are not met; both stand on the pending list.
 
-- Power-down current (design review R3-7). With `en` low the line drivers' gates float, and the disabled macro drew 201 uA at ss, 1.32 V, -40 C and 135 to 140 uA at ff, 1.08 V, 125 C, against 214 and 177 uA in operation (schematic runs of 2026-12-24, core notes, entry 15). A supply that must be quiet in power-down needs the macro's supply switched off until this is fixed.
+- Power-down current (design review R3-7). With `en` low the vp driver's gate is held at vss, so `vp` sits at vdd and the detectors' loads are off, but the vg driver's gate still floats. With the tones off the core drew 1.6 to 5.6 uA 2 us after `bias_en` fell, at the three corners and at ss, 1.32 V, -40 C and ff, 1.08 V, 125 C, against 95 to 179 uA enabled (scratch runs of the core on the schematic, 2026-12-25, core notes, entry 18). The whole macro's power-down current was not measured.
 - `ready` after a late reference tone (design review R3-9). On the whole macro at tt with the tone 3 us late, `ready` rose 1.26 us after the tone with the full-scale replica 302 mV below its target, and both anchors came within 2 mV only 1.64 and 1.81 us after the tone (abuse records, `make abuse` at commit b0e07f6). Apply the reference tone before `en`, or wait 2 us after it arrives, before trusting `ready`.
 
 The abuse records give the recovery from a lost tone, a 1 Vp overdrive, an `en` toggle and test selections, each with its run.
@@ -120,7 +120,7 @@ Figure 2 gives the readback error through that curve from 0.2 to 0.4 Vp at the t
 
 ![Readback error](plots/error.png)
 
-Figure 3 gives both replica outputs from the enable edge on the whole macro at the three corners (`startup` testbench). The grey bands are 2 mV either side of the targets.
+Figure 3 gives both replica outputs on the whole macro at the three corners from the `en` edge, which comes 1 us after the supply has ramped from 0 V in 100 ns (`startup` testbench). The grey bands are 2 mV either side of the targets.
 
 ![Start-up of both anchors](plots/startup.png)
 
@@ -148,7 +148,7 @@ The controller `moudet_ctrl` runs from `clk` at 20 MHz (50 ns a cycle). The tabl
 | `buf_en` | follows a non-zero `test_sel` code with `en` high | buffer output high impedance when off |
 | `en` low | `bias_en`, `hold`, selects, `buf_en` and `ready` low 1 cycle after the synchronised edge | |
 
-`lock_detect` asserts `lock` when the zero replica's output exceeds the full-scale replica's by about 0.1 V, so `ready` stays low while the reference tone is absent, because both replicas then sit at the same level.
+`lock_detect` asserts `lock` when the zero replica's output exceeds the full-scale replica's by about 0.1 V, so `ready` stays low while the reference tone is absent, because both replicas then sit at the same level. The replicas separate by that much during the hold, so after an enable `ready` rises a fixed 16 cycles after the hold ends, about 28 cycles (1.4 us) after the `en` edge, whether or not the anchors have settled. `ready` shows that the loops are running with the tone present, not that the anchors are within 2 mV. Reads must wait for the anchors' settling time after `en` (section 4).
 
 ## 7 Layout
 
@@ -174,4 +174,4 @@ The list gives what stands behind this datasheet.
 
 - Run in CI, from a fresh clone with an empty HOME (`.ci/run`, commit b4f80fc, 2026-12-24): the three sign-off configurations. `signoff/det_array.toml` checks the drawn array (the kit's DRC, LVS, capacitance extraction, the match row at three corners, and a planted layout fault). `signoff/moudet.toml` runs every row of the specification and of the project at tt, ss_cold and ff_hot and at the crossings its rows name, 20 mismatch samples of the sweep and 30 of the test pin at tt, the model bench, the controller's Icarus testbenches and OpenROAD flow, and three planted faults. `signoff/operating_point.toml` checks the device-margin rules of the core on the schematic. The unit tests of the measurement code run first.
 - Run outside CI, each record naming its run: the abuse records (`make abuse`), the model's linearity and temperature records (`make linearity`, `make temperature`), eight supply and temperature crossings beyond the locked corners (`make crossings`), a second mismatch draw of the sweep, and the loops at five crossings (README, section 1).
-- Not run: any block but det_array and the controller has no layout, so the loop amplifiers, line drivers, bias generator, lock detector, test multiplexer and test buffer are simulated as schematics with estimated wire loads, and no whole-macro layout, extraction or LVS exists. There is no noise analysis, no input-impedance or return-loss figure at `rf_in`, no ESD, ageing or supply-ramp check, and no mismatch run of the whole macro or at corners other than tt. The loops at ff, 1.08 V, -40 C wrote no record (pending list). The controller's routed netlist was timed in OpenROAD at its slow and fast corners but not simulated.
+- Not run: any block but det_array and the controller has no layout, so the loop amplifiers, line drivers, bias generator, lock detector, test multiplexer and test buffer are simulated as schematics with estimated wire loads, and no whole-macro layout, extraction or LVS exists. The startup testbench ramps the supply from 0 V in 100 ns with no initial condition and raises `en` 1 us later, and the top testbench ramps it with `en` already high; slower ramps were not run. There is no noise analysis, no input-impedance or return-loss figure at `rf_in`, no ESD or ageing check, and no mismatch run of the whole macro or at corners other than tt. The loops at ff, 1.08 V, -40 C wrote no record (pending list). The controller's routed netlist was timed in OpenROAD at its slow and fast corners but not simulated.

@@ -345,3 +345,22 @@ The full-scale loop at ff_hot stays 0.05 deg short of the 65 deg that the design
 ## 17 Whole-macro step count
 
 A whole-macro run took about 2.2 times the steps of the core per simulated microsecond, also with the controller's clock stopped, the bridges alone, or slower clock edges (scratch copies of the startup deck at tt, 0.6 us, 2026-12-24). ngspice lowers the truncation-error tolerance from 7 to `xtrtol`, 1 by default, whenever XSPICE event instances are present. The startup, top and power testbenches now set `xtrtol` to 7, the value every core testbench runs at. A startup run at tt then took 108k time points against 244k, and read 0.996 and 1.102 us against 0.998 and 1.113 us, with the settled outputs within 0.012 mV.
+
+## 18 First enable after power-up
+
+Symptom: with the supply ramped from 0 V in 100 ns and `en` raised 1 us later, the whole macro took 3.08 and 3.43 us at tt and 1.47 and 1.62 us at ff_hot to bring the zero and full-scale anchors within 2 mV, and at ss_cold the full-scale replica was still 39.9 mV from 0.65 V and moving 5 us after `en`. With `en` high through the ramp the figures were 3.18 and 3.47 us at tt and 1.59 and 1.74 us at ff_hot from the end of the ramp, and 45.6 mV off at ss_cold (startup and top testbenches, `signoff sim`, 2026-12-25, on commit c440852).
+
+Cause: with `bias_en` low nothing set the gate of the vp driver, and its 16 pF capacitor to vdd carried it to vdd with the supply. The driver was then off, `vp` sat at 0 V, and the hold's 10 uA pre-charge through a 1 um transmission gate (87 kohm at the gate's level at ss_cold, scratch DC deck) moved the gate by only about 0.25 V. Every testbench had started from a DC operating point, where the floating gate sits at its leakage level near 0.67 V at tt, a state the chip reaches only milliseconds after power-up.
+
+The attempts below were run on scratch copies of the core with the controller's timing and of the startup and loops decks (2026-12-25). Each starts from the gate held at vss and the line resistor opened in power-down, so that the driver idles with `vp` at vdd and no current.
+
+| Pre-charge | Result |
+|---|---|
+| the old two-unit reference, its switches moved to the rails (4 um by 0.5 um source switch) | gate near 0.69 V at the end of the hold at tt against 0.726 V in operation; at ff_hot the zero loop slewed from replicas near 0 V and had not settled 2.6 us after `en` |
+| a six-unit copy of the driver in diode connection with six bias units, 8 um by 0.13 um source switch | gate within 5 mV in about 240 ns at ss_cold; core anchors in 0.74 and 0.94 us at tt, but 53 nA of switch leakage into the gate at ff_hot, against under 4 nA for the old pre-charge |
+| the same with a 64 um by 1 um switch (11 nA) | the switch's channel charge and the copy's floating source reached the gate after release, +9 mV at once and a tail over 1 us, so 1.43 us at tt on the whole macro; the floating source also took the zero loop's phase margin at ff_hot from 64.2 to 57.3 deg, and the copy alone added to the old driver did the same (56.4 against 62.5 deg, records from 4 us) |
+| a 24 um by 0.35 um switch | 1 mV at release, 1.23 us at tt from a pre-charge level 12 mV above the gate's final level; seven bias units instead of six gave 0.89 us at tt but 1.36 us at ff_hot, where the gate then lay 16 mV low |
+
+Fix: the last row with six bias units, and the copy's source parked on `vp` out of hold, which holds the copy reverse-biased with no floating node (scratch loops deck from 4 us at ff_hot: 61.3 and 79.9 deg, against 62.5 and 81.7 deg for the old driver). The park opens with `en` low, where `vp` sits at vdd. The net leakage into the gate at ff_hot changed from 1.7 nA in to 9.9 nA out (scratch DC deck with `vp` forced to 0.53 V). The startup and top testbenches now ramp the supply, and the figures with this driver are in the datasheet. With the tones off, the core drew 1.6 to 5.6 uA 2 us after `bias_en` fell at tt, ss_cold, ff_hot and the crossings ss, 1.32 V, -40 C and ff, 1.08 V, 125 C (scratch standby deck on the schematic), against 91 to 117 uA 0.5 us after it with the old driver, because the detectors' loads are now off in power-down. The vg driver's gate still floats.
+
+Beyond the locked corners the startup testbench read 1.40 and 1.83 us at ss, 1.08 V, 125 C and 1.15 and 1.32 us at ff, 1.08 V, 125 C (`signoff sim signoff/moudet.toml startup --corner ss_cold --at temp=125` and `--corner ff_hot --at vdd=1.08`, 2026-12-25). The loops testbench at ss_cold then needed a later record, because the full-scale output still moved by 55 uV over the record from 4 us (loops notes, section 1.2).

@@ -21,7 +21,7 @@ The full-scale loop takes bin 1, because at ss_cold it is the slower loop (it cr
 
 The record is one fundamental period, resampled at 0.2 ns. Every tone and the 2.4 GHz carrier repeat exactly over the period, so a settled record closes on itself. A record is written only when the run reached its end, both replica outputs close within 50 µV and both sit within 10 mV of their targets. The closure is printed as `zero_closure_uv` and `full_closure_uv` (voltage record) and `zero_current_closure_uv` and `full_current_closure_uv` (current record). The maximum time step is 30 ps, because trapezoidal steps of 0.2 ns stall at `rf_ref`.
 
-The record starts as early as the loops allow. Each transient pauses just past the record that starts at 1.5 µs and keeps it if it passes those tests; otherwise it resumes to the next candidate, 0.25 µs later, up to the record from 4 µs to 8 µs that every run took before. The start is printed as `voltage_start_us` and `current_start_us`. Where the loops settle fast (tt and ff, both loops within about 25 µV of their final level by 1.6 to 1.8 µs after enable) a run simulates 5.5 to 6 µs instead of 8 µs, and where the coupled pair's slow mode lingers (ss, still 0.2 to 1 mV off at 2 µs) it costs what it did. The voltage record does not depend on its start once it closes: at ff, 1.32 V, -40 C the voltage ratios Tv from 2 µs and from 4 µs agree within 0.1 dB at every bin, and at ss, 1.32 V, -40 C both records from 2 µs read 85.73° and 76.01°, as the records from 4 µs had (README, section 1.2). At ss_cold the records now start at 3.5 µs (voltage) and 3 µs (current) and read 72.39° and 90.03°, against 72.39° and 90.01° with both from 4 µs (`signoff sim signoff/moudet.toml loops --corner ss_cold`, 2026-12-24).
+The record starts as early as the loops allow. Each transient pauses just past the record that starts at 1.5 µs and keeps it if it passes those tests; otherwise it resumes to the next candidate, 0.25 µs later, up to the record from 5.5 µs to 9.5 µs. The start is printed as `voltage_start_us` and `current_start_us`. Where the loops settle fast (tt and ff, both loops within about 25 µV of their final level by 1.6 to 1.8 µs after enable) a run simulates 5.5 to 6 µs, and where the coupled pair's slow mode lingers (ss, still 0.2 to 1 mV off at 2 µs) it simulates up to 8.25 µs. The voltage record does not depend on its start once it closes: at ff, 1.32 V, -40 C the voltage ratios Tv from 2 µs and from 4 µs agree within 0.1 dB at every bin, and at ss, 1.32 V, -40 C both records from 2 µs read 85.73° and 76.01°, as the records from 4 µs had (README, section 1.2). At ss_cold the records start at 4.25 µs (voltage) and 4 µs (current) and read 72.07° and 90.12° (`signoff sim signoff/moudet.toml loops --corner ss_cold`, 2026-12-25). There the voltage record from 4 µs opens by 55 µV with the vp driver of the core notes' entry 18, and by 52 µV in a scratch run of the same deck with no pause, so the pauses do not cause it: the full-scale output still moves by that much over the record. The candidates therefore go on to 5.5 µs.
 
 The current record does depend on its window, by more than the settling explains. At ff, 1.32 V, -40 C the same run's current record from 2 µs and from 4 µs gave 70.6° at 3.07 MHz and 72.0° at 2.16 MHz, against 72.1° at 2.12 MHz and 76.4° at 2.17 MHz (zero and full-scale loop, with the voltage record from 2 µs in both; scratch run of the testbench, 2026-12-24). The amplifier-side current at the low bins is a few nA, while bins that carry no tone read a median of 0.8 to 1.0 nA and up to 4.5 nA in both records, so near the crossover the current ratio Ti is read against a floor of about its own size. The floor is most likely the 2.4 GHz gate current of the amplifier (some µA) resampled on the 0.2 ns grid, about 2.4 samples a carrier period, whose error moves with the simulator's time steps. The zero loop's gain also lies within 0.6 dB of unity from 2.25 to 3 MHz there, so a small change of Ti moves the crossover far. The records from 4 µs carry the same floor, so neither window is the better one; the loop figures carry an uncertainty of a few degrees at that crossing. The closest row, the zero loop at ff_hot, read 63.4° against the 55° limit with both records from 2 µs (62.5° with both from 4 µs in the CI run of da65f77). The finding is open in the design review (R4-7).
 
