@@ -7,7 +7,7 @@
 * hold and enable complements
 XMhp hold_b hold vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XMhn hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMep en_b   en   vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XMep en_b   en   vdd vdd sg13_lv_pmos w=1u   l=0.13u   $ minimum-length inverter, drives only switch gates
 XMen en_b   en   vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 *----------------------------------------------------------------------
@@ -29,7 +29,7 @@ XMrn sink   nbias  vss   vss sg13_lv_nmos w=24u l=1u  ng=6    $ six bias units, 
 * source cost the zero loop 6 degrees at ff_hot, and its charge reached
 * the gate over a microsecond after release. The park opens with en
 * low, where vp sits at vdd.
-XMv1 ref_s  hold_b park  vss sg13_lv_nmos w=1u  l=0.13u
+XMv1 ref_s  hold_b park  vss sg13_lv_nmos w=1u  l=0.13u       $ minimum size: the copy's source charge at release, then leakage
 XMv2 park   en     vp    vss sg13_lv_nmos w=1u  l=0.13u
 
 * amplifier connect, open during hold
