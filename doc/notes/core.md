@@ -363,4 +363,4 @@ The attempts below were run on scratch copies of the core with the controller's 
 
 Fix: the last row with six bias units, and the copy's source parked on `vp` out of hold, which holds the copy reverse-biased with no floating node (scratch loops deck from 4 us at ff_hot: 61.3 and 79.9 deg, against 62.5 and 81.7 deg for the old driver). The park opens with `en` low, where `vp` sits at vdd. The net leakage into the gate at ff_hot changed from 1.7 nA in to 9.9 nA out (scratch DC deck with `vp` forced to 0.53 V). The startup and top testbenches now ramp the supply, and the figures with this driver are in the datasheet. With the tones off, the core drew 1.6 to 5.6 uA 2 us after `bias_en` fell at tt, ss_cold, ff_hot and the crossings ss, 1.32 V, -40 C and ff, 1.08 V, 125 C (scratch standby deck on the schematic), against 91 to 117 uA 0.5 us after it with the old driver, because the detectors' loads are now off in power-down. The vg driver's gate still floats.
 
-Beyond the locked corners the startup testbench read 1.40 and 1.83 us at ss, 1.08 V, 125 C and 1.15 and 1.32 us at ff, 1.08 V, 125 C (`signoff sim signoff/moudet.toml startup --corner ss_cold --at temp=125` and `--corner ff_hot --at vdd=1.08`, 2026-12-25). The loops testbench at ss_cold then needed a later record, because the full-scale output still moved by 55 uV over the record from 4 us (loops notes, section 1.2). At ff, 1.08 V, -40 C, where the old driver's run wrote no record, the loops testbench recorded from 2.25 and 2 us and read 61.1 and 87.6 deg (`signoff sim signoff/moudet.toml loops --corner ff_hot --at vdd=1.08 --at temp=-40`, 2026-12-25). The zero loop at ff_hot read 60.9 deg in the CI run of e7ab32d, against 64.2 deg in that of b4f80fc.
+Beyond the locked corners the startup testbench read 1.40 and 1.83 us at ss, 1.08 V, 125 C, 1.15 and 1.32 us at ff, 1.08 V, 125 C and 1.05 and 1.07 us at ss, 1.32 V, -40 C (`signoff sim signoff/moudet.toml startup --corner ss_cold --at temp=125`, `--corner ff_hot --at vdd=1.08` and `--corner ss_cold --at vdd=1.32`, 2026-12-25). Four mismatch samples of the whole macro at ss_cold read 0.87 to 1.06 us and 1.31 to 1.38 us (`signoff sim signoff/moudet.toml startup --corner ss_cold --samples 4 --seed 11`, 2026-12-25). The loops testbench at ss_cold then needed a later record, because the full-scale output still moved by 55 uV over the record from 4 us (loops notes, section 1.2). At ff, 1.08 V, -40 C, where the old driver's run wrote no record, the loops testbench recorded from 2.25 and 2 us and read 61.1 and 87.6 deg (`signoff sim signoff/moudet.toml loops --corner ff_hot --at vdd=1.08 --at temp=-40`, 2026-12-25). The zero loop at ff_hot read 60.9 deg in the CI run of e7ab32d, against 64.2 deg in that of b4f80fc.
