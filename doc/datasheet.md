@@ -175,5 +175,5 @@ The model needs no device library. Its loops start from their fitted operating p
 The list gives what stands behind this datasheet.
 
 - Run in CI, from a fresh clone with an empty HOME (`.ci/run`, commit e7ab32d, 2026-12-25): the three sign-off configurations. `signoff/det_array.toml` checks the drawn array (the kit's DRC, LVS, capacitance extraction, the match row at three corners, and a planted layout fault). `signoff/moudet.toml` runs every row of the specification and of the project at tt, ss_cold and ff_hot and at the crossings its rows name, 20 mismatch samples of the sweep and 30 of the test pin at tt, the model bench, the controller's Icarus testbenches and OpenROAD flow, and three planted faults. `signoff/operating_point.toml` checks the device-margin rules of the core on the schematic. The unit tests of the measurement code run first.
-- Run outside CI, each record naming its run: the abuse records (`make abuse`), the model's linearity and temperature records (`make linearity`, `make temperature`), eight supply and temperature crossings beyond the locked corners (`make crossings`), a second mismatch draw of the sweep, the loops at five crossings, and the startup testbench at three crossings and four mismatch samples (README, section 1; core notes, entry 18). The abuse, linearity, temperature and crossing records, and the loops at four of the five crossings, were made before the vp driver's power-down change (core notes, entry 18) and were not run again with it; the second mismatch draw, the startup crossings and samples and the loops at ff, 1.08 V, -40 C were.
+- Run outside CI, each record naming its run: the abuse records (`make abuse`), the model's linearity and temperature records (`make linearity`, `make temperature`), eight supply and temperature crossings beyond the locked corners (`make crossings`), a second mismatch draw of the sweep, the loops at five crossings, and the startup testbench at three crossings and four mismatch samples (README, section 1; core notes, entry 18). The abuse, linearity, temperature and crossing records, and the loops at three of the five crossings, were made before the vp driver's power-down change (core notes, entry 18) and were not run again with it; the second mismatch draw, the startup crossings and samples and the loops at ss, 1.32 V, -40 C and ff, 1.08 V, -40 C were.
 - Not run: any block but det_array and the controller has no layout, so the loop amplifiers, line drivers, bias generator, lock detector, test multiplexer and test buffer are simulated as schematics with estimated wire loads, and no whole-macro layout, extraction or LVS exists. The startup testbench ramps the supply from 0 V in 100 ns with no initial condition and raises `en` 1 us later, and the top testbench ramps it with `en` already high; slower ramps were not run. There is no noise analysis, no input-impedance or return-loss figure at `rf_in`, no ESD or ageing check, and no mismatch run of the whole macro beyond four samples of the startup testbench at ss_cold (core notes, entry 18), nor of the core at corners other than tt. The controller's routed netlist was timed in OpenROAD at its slow and fast corners but not simulated.
