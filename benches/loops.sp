@@ -99,6 +99,9 @@ If127  0    jf   sin(0 {ai} {127*fb}  0 0 150)
 * requested", or at a run's first pause "Too many iterations without
 * convergence", the code of the time step it was retrying); the run
 * resumes from there (loops notes, section 1.2).
+* settled is set to 0 first, so that a run that stopped with no data
+* fails after the last candidate instead of looping on an undefined test
+* until signoff's time-out (loops notes, section 6.9).
 set kmax = 16
 let early   = 1.5u
 let stride  = 0.25u
@@ -125,6 +128,7 @@ while $searching
   let closure_full = 1e6*abs(out_full[last] - out_full[first])
   let offset_zero  = 1e3*abs(mean(out_zero[first, last]) - 0.85)
   let offset_full  = 1e3*abs(mean(out_full[first, last]) - 0.65)
+  let settled = 0
   let settled = finished and (closure_zero lt 50) and (closure_full lt 50) and (offset_zero lt 10) and (offset_full lt 10)
   if settled or ($k ge $kmax)
     let start_us = 1e6*(early + first*0.2n)
@@ -186,6 +190,7 @@ while $searching
   let closure_full = 1e6*abs(out_full[last] - out_full[first])
   let offset_zero  = 1e3*abs(mean(out_zero[first, last]) - 0.85)
   let offset_full  = 1e3*abs(mean(out_full[first, last]) - 0.65)
+  let settled = 0
   let settled = finished and (closure_zero lt 50) and (closure_full lt 50) and (offset_zero lt 10) and (offset_full lt 10)
   if settled or ($k ge $kmax)
     let start_us = 1e6*(early + first*0.2n)

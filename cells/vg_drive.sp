@@ -24,11 +24,9 @@ XMrp gate   gate   ref_s vdd sg13_lv_pmos w=64u l=2u  ng=8    $ four mirror unit
 XMrs gate   hold   pre_s vss sg13_lv_nmos w=1u  l=0.13u       $ switch above the sink, so its drop costs no accuracy
 XMrn pre_s  nbias  vss   vss sg13_lv_nmos w=16u l=1u  ng=4    $ four bias units, 20 uA at tt
 
-* Out of hold the copy's source is parked on vg, so no node floats on
-* the gate. The park opens with en low, where vg sits at vdd and the
-* gate at vss.
-XMv1 ref_s  hold_b park  vss sg13_lv_nmos w=1u  l=0.13u       $ minimum size: the copy's source charge at release, then leakage
-XMv2 park   en     vg    vss sg13_lv_nmos w=1u  l=0.13u
+* Out of hold and in power-down the copy's source is parked on vg, so
+* no node floats on the gate and the copy stays off.
+XMv1 ref_s  hold_b vg    vss sg13_lv_nmos w=1u  l=0.13u       $ minimum size: the copy's source charge at release, then leakage
 
 * amplifier connect, open during hold
 XMsn ota    hold_b gate  vss sg13_lv_nmos w=1u  l=0.13u
@@ -37,11 +35,15 @@ XMsp ota    hold   gate  vdd sg13_lv_pmos w=2u  l=0.13u
 *----------------------------------------------------------------------
 * Power-down
 *----------------------------------------------------------------------
-* With en low the gate is held at vss and the hold diode is open, so vg
-* sits at vdd with no current, and every start, also the first after a
-* supply ramp, pre-charges the gate and the line from the same state.
-XMo1 gate   en_b   off_s vss sg13_lv_nmos w=1u  l=0.13u       $ stacked pair, little leakage into the gate in operation
-XMo2 off_s  en_b   vss   vss sg13_lv_nmos w=1u  l=0.13u
+* With en low the gate is held at vdd and vg at vss, and the hold diode
+* is open, so the driver and the detectors are off with no current, and
+* every start, also the first after a supply ramp, pre-charges the gate
+* and the line from the same state. With vg at vdd instead, the
+* detectors' rf-mode model stopped the loops testbench's transient at
+* its first step at ss_cold (core notes, entry 19).
+XMo1 off_s  en     vdd   vdd sg13_lv_pmos w=1u  l=0.13u       $ stacked pair, little leakage into the gate in operation
+XMo2 gate   en     off_s vdd sg13_lv_pmos w=1u  l=0.13u
+XMz  vg     en_b   vss   vss sg13_lv_nmos w=1u  l=0.13u       $ minimum size, the line is driven in operation
 
 *----------------------------------------------------------------------
 * Output stage
@@ -60,10 +62,11 @@ XCm  zero   vg     cap_cmim w=36u l=36u                      $ 2 pF, zero loop n
 
 * Hold level of the line, switched in during hold only: a detector
 * device with 4 kohm of degeneration in diode connection. At the
-* driver's 20 uA it holds vg at 0.33 to 0.41 V over process, supply and
+* driver's 20 uA it stops vg at 0.33 to 0.41 V over process, supply and
 * temperature, at the low end of the 0.31 to 0.85 V that the zero
-* replica needs, so that every start leaves the hold with the replicas
-* high and the loops raise vg from below.
+* replica needs, so that every start leaves the hold with vg at or
+* below its need and the replicas high, and the loops raise vg from
+* below.
 XMl  vg      vg   dsrc    vss sg13_lv_nmos w=40u l=1u ng=8  $ the detectors' device, near threshold at 20 uA, so the level follows their VGS
 XRd  dsrc    diode_s vss      rppd     w=1u  l=15.2u        $ 4 kohm; the core notes' entry 19 compares 3 to 10 kohm
 XMls diode_s hold vss     vss sg13_lv_nmos w=4u l=0.13u     $ switch, a few mV at 20 uA
