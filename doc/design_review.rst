@@ -527,7 +527,7 @@ and where it stands.
 5 Findings after sign-off
 -------------------------
 
-The table gives a fault found after the macro was signed off.
+The table gives the faults found after the macro was signed off.
 
 .. list-table::
    :header-rows: 1
@@ -544,3 +544,10 @@ The table gives a fault found after the macro was signed off.
      - high
      - Gate held at vss in power-down, pre-charged by a driver copy.
      - ``startup`` and ``top`` testbenches.
+   * - R5-2
+     - Enable after a long power-down: the vg driver's gate floats, so
+       the full-scale anchor took 2.41 us at ss_cold.
+     - high
+     - Open. Three attempts cost loop phase or stopped the loops
+       testbench (core notes, entry 19).
+     - ``wake`` testbench; listed on ``signoff/pending``.

@@ -32,7 +32,7 @@ The datasheet (`doc/datasheet.md`) gives the ports, operating conditions, electr
 
 ## 1 Results
 
-The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit e7ab32d, started on 2026-12-25 at 19:34 with an empty HOME on this machine's 8 cores, with no other simulation running but, over its last 11 minutes, one scratch loops run, while the check itself ran a single simulation. It ended with exit code 0 after 50 min 48 s, and `time` counted 254.6 CPU-minutes of user time and 1.9 of system time (section 1.4 gives the machine's part in that). The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` and `signoff/moudet.toml` ended in SIGNOFF PASS: every row of the specification is met at every corner, the model agrees with the transistors, the controller's three flow rows are met, and all four planted faults were caught. `signoff/operating_point.toml` ended in SIGNOFF OPEN on the project's own crest and load margins, which stand on `signoff/pending` with their figures and reasons, as do the power-down current of the vg driver, the late-tone behaviour of `ready` and the zero loop's gain margin (design review R3-7 to R3-9).
+The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit e7ab32d, started on 2026-12-25 at 19:34 with an empty HOME on this machine's 8 cores, with no other simulation running but, over its last 11 minutes, one scratch loops run, while the check itself ran a single simulation. It ended with exit code 0 after 50 min 48 s, and `time` counted 254.6 CPU-minutes of user time and 1.9 of system time (section 1.4 gives the machine's part in that). The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` and `signoff/moudet.toml` ended in SIGNOFF PASS: every row of the specification is met at every corner, the model agrees with the transistors, the controller's three flow rows are met, and all four planted faults were caught. `signoff/operating_point.toml` ended in SIGNOFF OPEN on the project's own crest and load margins, which stand on `signoff/pending` with their figures and reasons, as do the power-down current of the vg driver, the late-tone behaviour of `ready` and the zero loop's gain margin (design review R3-7 to R3-9). The wake testbench, added after that run, misses its full-scale row at ss_cold (2.41 us against 2 us, `signoff sim`, 2026-12-26), which is on `signoff/pending` too (design review R5-2).
 
 ### 1.1 The macro
 

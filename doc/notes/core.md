@@ -364,3 +364,43 @@ The attempts below were run on scratch copies of the core with the controller's 
 Fix: the last row with six bias units, and the copy's source parked on `vp` out of hold, which holds the copy reverse-biased with no floating node (scratch loops deck from 4 us at ff_hot: 61.3 and 79.9 deg, against 62.5 and 81.7 deg for the old driver). The park opens with `en` low, where `vp` sits at vdd. The net leakage into the gate at ff_hot changed from 1.7 nA in to 9.9 nA out (scratch DC deck with `vp` forced to 0.53 V). The startup and top testbenches now ramp the supply, and the figures with this driver are in the datasheet. With the tones off, the core drew 1.6 to 5.6 uA 2 us after `bias_en` fell at tt, ss_cold, ff_hot and the crossings ss, 1.32 V, -40 C and ff, 1.08 V, 125 C (scratch standby deck on the schematic), against 91 to 117 uA 0.5 us after it with the old driver, because the detectors' loads are now off in power-down. The vg driver's gate still floats.
 
 Beyond the locked corners the startup testbench read 1.40 and 1.83 us at ss, 1.08 V, 125 C, 1.15 and 1.32 us at ff, 1.08 V, 125 C and 1.05 and 1.07 us at ss, 1.32 V, -40 C (`signoff sim signoff/moudet.toml startup --corner ss_cold --at temp=125`, `--corner ff_hot --at vdd=1.08` and `--corner ss_cold --at vdd=1.32`, 2026-12-25). Four mismatch samples of the whole macro at ss_cold read 0.87 to 1.06 us and 1.31 to 1.38 us (`signoff sim signoff/moudet.toml startup --corner ss_cold --samples 4 --seed 11`, 2026-12-25). The loops testbench at ss_cold then needed a later record, because the full-scale output still moved by 55 uV over the record from 4 us (loops notes, section 1.2). At ff, 1.08 V, -40 C, where the old driver's run wrote no record, the loops testbench recorded from 2.25 and 2 us and read 61.1 and 87.6 deg (`signoff sim signoff/moudet.toml loops --corner ff_hot --at vdd=1.08 --at temp=-40`, 2026-12-25). The zero loop at ff_hot read 60.9 deg in the CI run of e7ab32d, against 64.2 deg in that of b4f80fc.
+
+## 19 Enable after a long power-down (not landed)
+
+Symptom: the wake testbench, which starts the whole macro from its DC operating point with `en` low and raises `en` 0.1 us in, read the zero and full-scale anchors within 2 mV 0.80 and 1.00 us after `en` at tt, 0.93 and 2.41 us at ss_cold and 1.15 and 1.08 us at ff_hot (`signoff sim signoff/moudet.toml wake`, 2026-12-26, commit 1f586db).
+
+Cause: with `en` low nothing set the vg driver's gate, which the connect switches join to the idle zero amplifier's output. At ss_cold the DC operating point left the gate at 0.45 V, so the driver held `vg` at 0.87 V against its hold diode, and the disabled core drew 71.5 uA (0.68 uA at tt, 2.0 uA at ff_hot; scratch DC operating point of the core, 2026-12-26). The hold's pre-charge reached the gate through a minimum transmission gate, nearly off at the gate's level at ss_cold, and left `vg` at 0.71 V when the hold ended. Both replicas then sat far below their targets, and the full-scale anchor recovered through the slow mode of the vp driver's 16 pF. The startup testbench had not shown it, because it raises `en` 1 us after a supply ramp, before the floating gate reaches its disabled level.
+
+The attempts were run on scratch copies of the core with the core fixture's timing (`bias_en` and `hold` up at 10 ns, `hold` down 400 ns later), the reference tone on and 3 us from the disabled DC operating point, with det_array as extracted (2026-12-26). Each figure pair is the zero and full-scale settling in us from `bias_en`. Every candidate pre-charges the gate with a four-unit copy of the driver in diode connection and four bias units, switched at the rails as in the vp driver (entry 18), and opens the hold diode with `en` low. All but the last row hold the gate at vss in power-down, so that `vg` idles at vdd; they differ in the hold diode, which sets `vg` during the hold.
+
+| Hold diode | tt | ss_cold | ff_hot | ss, 1.08 V, 125 C | ff, 1.08 V, 125 C | ss, 1.32 V, -40 C |
+|---|---|---|---|---|---|---|
+| as landed before (floating gate, transmission-gate pre-charge, 2 um by 2 um diode) | 0.63, 0.83 | 0.77, 2.24 | 0.99, 0.92 | 0.94, 0.82 | not run | not run |
+| 2 um by 2 um | 0.78, 1.05 | 0.79, 1.21 | 1.03, 1.17 | 1.33, 1.82 | 1.07, 1.24 | 0.96, 0.97 |
+| 20 um by 1 um with 10 kohm | 0.75, 1.02 | 0.79, 1.32 | 1.02, 1.15 | 1.32, 1.84 | not run | not run |
+| the detectors' 40 um by 1 um device with 10 kohm | 0.65, 0.84 | 0.80, 1.01 | 1.01, 0.93 | 1.30, 1.84 | not run | not run |
+| the same with 7 kohm | not run | 0.93, 1.27 | not run | 1.26, 1.80 | not run | not run |
+| the same with 6 kohm | not run | 0.99, 1.37 | not run | 1.21, 1.66 | not run | not run |
+| the same with 5 kohm | 0.92, 1.05 | 1.00, 1.41 | 1.19, 1.23 | 0.98, 1.05 | 0.88, 1.40 | 0.98, 1.12 |
+| the same with 4 kohm | 0.93, 1.09 | 0.99, 1.42 | 1.22, 1.34 | 0.97, 0.83 | 0.88, 1.46 | 1.09, 1.13 |
+| the same with 3 kohm | not run | 0.97, 1.39 | not run | 0.94, 1.16 | not run | not run |
+| 4 kohm, gate at vdd and `vg` at vss in power-down (landed) | 0.93, 1.10 | 1.14, 1.22 | 1.22, 1.35 | 0.93, 1.37 | 0.89, 1.47 | 1.11, 1.13 |
+
+The copy pre-charge alone mended ss_cold, but the start then depends on where the hold diode leaves `vg`, and the level the zero replica needs follows the supply more than any diode does. The table gives the diode's level with `en` and `hold` high (DC operating point) against the settled `vg` of the same runs.
+
+| Corner | zero replica's need | 2 um by 2 um | 10 kohm | 4 kohm |
+|---|---|---|---|---|
+| tt | 0.599 V | 0.597 V | 0.512 V | 0.367 V |
+| ss_cold | 0.571 V | 0.542 V | 0.477 V | 0.389 V |
+| ff_hot | 0.579 V | 0.743 V | 0.588 V | 0.357 V |
+| ss, 1.08 V, 125 C | 0.404 V | 0.701 V | 0.542 V | 0.369 V |
+| ff, 1.08 V, 125 C | 0.312 V | not run | not run | 0.330 V |
+| ss, 1.32 V, -40 C | 0.854 V | not run | not run | 0.412 V |
+
+With the level above the need, as with 10 kohm at ss, 1.08 V, 125 C, the hold ends with both replicas low, the zero loop drives `vg` 0.15 V below its need on release, and the full-scale loop's slow mode takes over; the whole macro then read 1.47 and 2.005 us there (`signoff sim signoff/moudet.toml wake --corner ss_cold --at temp=125`). With the level at the low end of the need, the replicas leave the hold high and every corner run settled within 1.47 us on the core. Between 3 and 5 kohm the figures change little, and from 6 kohm up the hot, low-supply start slows.
+
+With `vg` at vdd in power-down, the loops testbench's transient stopped at its first step (time step too small at 2 ps) in the current-injection run at ss_cold, and in the voltage-injection run at ff, 1.08 V, -40 C, with both the 10 kohm and the 4 kohm diode (`signoff sim` and the fresh-clone CI run of f81bcc1, 2026-12-26). The detectors' gates then sit at vdd with no drain current, and with the detectors' rf-mode device model replaced by the plain one the same first step passed (scratch 40 ns runs of the deck). Small changes of unrelated sizes moved the failure in and out: two of eight sizes of the pre-charge switch passed. With the gate held at vdd and `vg` at vss instead, the first 40 ns of both runs passed at tt, ss_cold, ff_hot and six crossings (loops notes, section 6.9).
+
+Third attempt, the last row of the first table: the same copy pre-charge and 4 kohm diode, with the gate held at vdd by a stacked PMOS pair, `vg` pulled to vss by a minimum switch and the copy's source parked on `vg` by one switch out of hold and in power-down (commit c275770). The whole macro disabled at its DC operating point, with the tones at their DC value, drew 0.10 to 2.30 uA at the three corners and four crossings (scratch copies of the wake deck, operating point only). Its fresh-clone CI run (2026-12-26) read the wake rows at 1.09 and 1.26 us at tt, 1.30 and 1.38 us at ss_cold and 1.38 and 1.51 us at ff_hot, and the startup rows at 1.04 to 1.33 and 1.21 to 1.46 us, but it missed three rows that the landed driver meets: the zero loop's phase margin at ff_hot read 52.8 deg against 55 (60.9 deg in the CI run of e7ab32d), the full-scale anchor's mean and 3-sigma bound over 20 mismatch samples at tt read 8.18 mV against 8 (7.00 mV), and the loops testbench at ff, 1.32 V, -40 C wrote a full-scale record whose phase at the lowest tone was not that of negative feedback. Beyond the locked corners the wake rows read within 1.63 us and the startup rows within 1.57 us at three crossings, and four mismatch samples of the wake testbench at ss_cold within 1.28 and 1.40 us (`signoff sim`). Out of hold this driver differs from the second attempt, whose zero loop read 61.7 deg at ff_hot, in the single park switch straight onto `vg`, which puts the copy's gate capacitance between the gate and the line beside the Miller branch and its zero resistor, in the PMOS pair on the gate and in the switch on `vg`. Which of these cost the phase was not isolated.
+
+Not landed: the landed vg driver is that of before, and the wake testbench's full-scale row at ss_cold stands on `signoff/pending` with its figure. The next attempt should keep the third attempt's power-down state and park the copy through a resistance large against the Miller branch, or not at all, and check the zero loop at ff_hot and the mismatch of the full-scale anchor before the start-up rows. The disabled core as landed drew 71.5 uA at ss_cold, 0.68 uA at tt and 2.0 uA at ff_hot at its DC operating point.

@@ -137,3 +137,9 @@ With windows of 1 µs at ss_cold, the full-scale output covered 2.3 mV of its 5 
 ### 6.8 Full-scale loop too slow at ss_cold
 
 At ss_cold with 6.9 pF the full-scale output settled with a time constant of 1.5 to 2 µs, neither testbench wrote its record, and both rows of that corner gave no figure. The cause is in section 4. Rl is now 7 kohm and the compensation 12 pF (design notes of the core, entry 9), and the record starts at 4 µs, since at ss_cold the coupled pair's slow mode still moved the outputs by about 0.1 mV at 3 µs. Both testbenches now write their records at every corner.
+
+### 6.9 First step of the transient stopped
+
+With the second vg driver of the core notes' entry 19 (not landed), which held `vg` at vdd in power-down, the loops testbench at ss_cold ran into signoff's 60-minute time-out in two runs (`signoff sim`, and the fresh-clone CI run of commit f81bcc1, which was stopped there, 2026-12-26). Its current-injection transient had stopped at the first step ("time step too small" at 2 ps), and at ff, 1.08 V, -40 C the voltage-injection transient did the same. The disabled operating point put the detectors' gates at vdd with no drain current, and with their rf-mode device model replaced by the plain one the first step passed (scratch 40 ns runs of the deck). Whether it passed otherwise depended on sizes that have nothing to do with it: two of eight sizes of the vg driver's pre-charge switch passed, as did a first step of 0.1 or 0.25 ns in place of 0.2 ns. Setting each injection tone's DC value to its value at t = 0 did not help. The third attempt of that entry, which holds `vg` at vss in power-down, passed the first 40 ns of both runs at tt, ss_cold, ff_hot and six crossings. Neither driver is landed.
+
+The time-out itself came from the candidate loop: with no data, `settled` was never defined, the test on it failed on every pass, and the loop went on resuming an empty run. `settled` is now set to 0 before it is computed, so such a run fails after the last candidate, in seconds.
