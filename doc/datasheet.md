@@ -105,7 +105,7 @@ The table gives every row of the specification and of the project's own sign-off
 
 Three figures a user needs are not met; all stand on the pending list.
 
-- Power-down current (design review R3-7). With `en` low the vp driver's gate is held at vss, so `vp` sits at vdd and the detectors' loads are off, but the vg driver's gate still floats. With the tones off the core drew 1.6 to 5.6 uA 2 us after `bias_en` fell, at the three corners and at ss, 1.32 V, -40 C and ff, 1.08 V, 125 C, against 95 to 179 uA enabled (scratch runs of the core on the schematic, 2026-12-25, core notes, entry 18). The whole macro's power-down current was not measured.
+- Power-down current (design review R3-7). With `en` low the vp driver's gate is held at vss, so `vp` sits at vdd and the detectors' loads are off, but the vg driver's gate still floats. With the tones off the core drew 1.6 to 5.6 uA 2 us after `bias_en` fell, at the three corners and at ss, 1.32 V, -40 C and ff, 1.08 V, 125 C, against 95 to 179 uA enabled (scratch runs of the core on the schematic, 2026-12-25, core notes, entry 18). At its disabled DC operating point, which the core reaches long after `en` falls, it drew 71.5 uA at ss_cold, 0.68 uA at tt and 2.0 uA at ff_hot with the tones at DC, because the floating gate leaves the vg driver on against its hold diode (scratch operating points, 2026-12-26, core notes, entry 19). The whole macro's power-down current was not measured.
 - Enable after a long power-down (design review R5-2). The wake testbench, which starts the whole macro from its disabled DC operating point and raises `en` 0.1 us in, read both anchors within 2 mV 0.80 and 1.00 us after `en` at tt and 1.15 and 1.08 us at ff_hot, but the full-scale anchor only 2.41 us after it at ss_cold, against the 2 us of the specification's enable rows (`signoff sim signoff/moudet.toml wake`, 2026-12-26, commit 1f586db). The vg driver's gate floats in power-down and reaches its disabled level only long after `en` falls, so the enable rows above, which start 1 us after a supply ramp, do not show it (core notes, entry 19). At ss_cold, allow 3 us after `en` before reading.
 - `ready` after a late reference tone (design review R3-9). On the whole macro at tt with the tone 3 us late, `ready` rose 1.26 us after the tone with the full-scale replica 302 mV below its target, and both anchors came within 2 mV only 1.64 and 1.81 us after the tone (abuse records, `make abuse` at commit b0e07f6). Apply the reference tone before `en`, or wait 2 us after it arrives, before trusting `ready`.
 
