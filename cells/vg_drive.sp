@@ -2,7 +2,7 @@
 * vg_drive.sp    gate-bias line driver with pre-charge
 *======================================================================
 
-.subckt vg_drive ota vg nbias hold vdd vss
+.subckt vg_drive ota vg nbias hold en vdd vss
 
 * hold complement
 XMhp hold_b hold vdd vdd sg13_lv_pmos w=1u   l=0.13u
@@ -18,8 +18,12 @@ XMsn ota   hold_b gate vss sg13_lv_nmos w=1u l=0.13u
 XMsp ota   hold   gate vdd sg13_lv_pmos w=2u l=0.13u
 
 * pre-charge switch
-XMpn pre   hold   gate vss sg13_lv_nmos w=1u l=0.13u
-XMpp pre   hold_b gate vdd sg13_lv_pmos w=2u l=0.13u
+* After a power-down the line rises from vss during the hold, and the
+* Miller capacitor lifts the gate over the switch's resistance, which
+* throttles the driver. At ss_cold both devices are weak at the gate's
+* level, so the switch is four times the minimum (core notes, entry 19).
+XMpn pre   hold   gate vss sg13_lv_nmos w=4u l=0.13u      $ four times the minimum
+XMpp pre   hold_b gate vdd sg13_lv_pmos w=8u l=0.13u      $ the same, at twice the NMOS width for the PMOS mobility
 
 *----------------------------------------------------------------------
 * Output stage
@@ -46,4 +50,15 @@ XMpb park_s hold_b vss    vss sg13_lv_nmos w=1u   l=0.13u   $ switch
 * otherwise float up to the rail and take the whole hold to pull down.
 XMl  vg      vg   diode_s vss sg13_lv_nmos w=2u l=2u        $ VGS 0.56 to 0.60 V at 20 uA over corners, close to the detectors' need
 XMls diode_s park vss     vss sg13_lv_nmos w=4u l=0.13u     $ switch, a few mV at 20 uA
+
+* power-down
+* With en low nothing else sets the gate, so the pair holds it at vdd:
+* the driver is off, the hold diode discharges the line to within 10 mV
+* of vss, and every enable starts the hold from that state.
+* The pair is off in operation, where its mismatch bears on no figure,
+* so it draws none (mm_ok=0). The kit draws mismatch in netlist order,
+* and a drawn pair would give every device after it, the full-scale
+* amplifier among them, another draw of the same seeds.
+XMo1 gate   en     off_s  vdd sg13_lv_pmos w=1u   l=0.13u mm_ok=0  $ stacked pair, minimum size: off in operation, where it adds two small junctions to the gate
+XMo2 off_s  en     vdd    vdd sg13_lv_pmos w=1u   l=0.13u mm_ok=0
 .ends vg_drive

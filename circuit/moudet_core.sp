@@ -10,7 +10,7 @@ Xdet   rf_in rf_ref vg vp out out_zero out_full vdd vss det_array
 
 * zero loop
 Xotaz  vref_zero sense_zero ota_zero nbias vdd vss ota5t
-Xdrvz  ota_zero vg nbias hold vdd vss vg_drive
+Xdrvz  ota_zero vg nbias hold bias_en vdd vss vg_drive
 
 * full-scale loop
 Xotaf  vref_full sense_full ota_full nbias vdd vss ota5t
