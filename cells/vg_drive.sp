@@ -20,11 +20,13 @@ XMsp ota   hold   gate vdd sg13_lv_pmos w=2u l=0.13u
 * pre-charge switch
 * After a power-down the line rises from vss during the hold, and the
 * Miller capacitor lifts the gate over the switch's resistance, which
-* throttles the driver. The PMOS carries that current at ss_cold, so it
-* is wide; at minimum length the same width leaked 0.17 uA into the
-* amplifier output at ff_hot (core notes, entry 19).
-XMpn pre   hold   gate vss sg13_lv_nmos w=1u l=0.13u       $ minimum: four times as wide did not speed the hold
-XMpp pre   hold_b gate vdd sg13_lv_pmos w=8u l=0.26u       $ twice the W/L of the minimum switch; the longer channel leaked no more than it at ff_hot
+* throttles the driver. At ss_cold both devices are weak at the gate's
+* level, so the switch is four times the minimum (core notes, entry 19).
+* Out of hold the PMOS sits near VGS = 0 with pre near vdd, and at
+* ff_hot it leaks 0.17 uA into the amplifier output, which moves the
+* zero anchor by about 0.5 mV there.
+XMpn pre   hold   gate vss sg13_lv_nmos w=4u l=0.13u      $ four times the minimum
+XMpp pre   hold_b gate vdd sg13_lv_pmos w=8u l=0.13u      $ the same, at twice the NMOS width for the PMOS mobility
 
 *----------------------------------------------------------------------
 * Output stage
