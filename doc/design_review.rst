@@ -252,13 +252,13 @@ startup and core testbenches). The table adds its findings.
        1.08 V, 125 C with ``bias_en`` low for 0.3 us, against 214 and
        177 uA in operation. The vp driver had the same fault before.
      - medium
-     - Half fixed. The vp driver's gate is held at vss and its line
-       resistor opened in power-down, which turns the detectors' loads off
-       (R5-1, core notes, entry 18). The vg driver's gate still floats. An
-       earlier candidate that also pulled ``vg`` to 0 V was taken back out
-       because its two-stage vp driver lost the loops record at ss_cold
-       (core notes, entry 15).
-     - Listed on ``signoff/pending`` as ``power_down_line_drivers``.
+     - Fixed. In power-down the vp driver's gate is held at vss and its
+       line resistor opened (R5-1, core notes, entry 18), and the vg
+       driver's gate is held at vdd, so both lines rest near a rail with
+       no current (R5-2, core notes, entry 19).
+     - Scratch operating points of the wake testbench with ``en`` low
+       at the three corners and three crossings (2026-12-26):
+       the whole macro draws 0.10 to 2.44 uA.
    * - R3-8
      - The zero loop's crossover reaches 2.98 MHz at ff, 1.32 V, -40 C on
        the schematic, above the plan's third of the Rs Cs zero, with 71.8
@@ -515,14 +515,17 @@ and where it stands.
        ff, 1.32 V, -40 C the records from 2 us and 4 us of one run read
        70.6 and 72.1 deg (zero loop) and 72.0 and 76.4 deg (full-scale
        loop). The amplifier-side current near the crossover is a few nA,
-       against a floor of 0.8 to 4.5 nA in bins with no tone.
-     - low
+       against a floor of 0.8 to 4.5 nA in bins with no tone. A netlist
+       change that left the loops the same moved the readings at ff by
+       up to 12 deg.
+     - medium
      - Open. The floor is most likely the amplifier's 2.4 GHz gate
        current resampled on the 0.2 ns grid; averaging the currents over
        whole carrier periods before resampling, or a larger current
-       injection, would lower it. The rows keep their margin meanwhile.
-     - Loops notes, section 1.2 (scratch run of the testbench,
-       2026-12-24).
+       injection, would lower it. Until then a loop row within about
+       12 deg of its limit is not known to hold.
+     - Loops notes, section 1.2 (scratch runs of the testbench,
+       2026-12-24 and 2026-12-26).
 
 5 Findings after sign-off
 -------------------------
@@ -548,6 +551,6 @@ The table gives the faults found after the macro was signed off.
      - Enable after a long power-down: the vg driver's gate floats, so
        the full-scale anchor took 2.41 us at ss_cold.
      - high
-     - Open. Three attempts cost loop phase or stopped the loops
-       testbench (core notes, entry 19).
-     - ``wake`` testbench; listed on ``signoff/pending``.
+     - Gate held at vdd in power-down, pre-charge switch four times
+       wider (core notes, entry 19).
+     - ``wake`` testbench.

@@ -23,7 +23,7 @@ The record is one fundamental period, resampled at 0.2 ns. Every tone and the 2.
 
 The record starts as early as the loops allow. Each transient pauses just past the record that starts at 1.5 µs and keeps it if it passes those tests; otherwise it resumes to the next candidate, 0.25 µs later, up to the record from 5.5 µs to 9.5 µs. The start is printed as `voltage_start_us` and `current_start_us`. Where the loops settle fast (tt and ff, both loops within about 25 µV of their final level by 1.6 to 1.8 µs after enable) a run simulates 5.5 to 6 µs, and where the coupled pair's slow mode lingers (ss, still 0.2 to 1 mV off at 2 µs) it simulates up to 8.25 µs. The voltage record does not depend on its start once it closes: at ff, 1.32 V, -40 C the voltage ratios Tv from 2 µs and from 4 µs agree within 0.1 dB at every bin, and at ss, 1.32 V, -40 C both records from 2 µs read 85.73° and 76.01°, as the records from 4 µs had (README, section 1.2). At ss_cold the records start at 4.25 µs (voltage) and 4 µs (current) and read 72.07° and 90.12° (`signoff sim signoff/moudet.toml loops --corner ss_cold`, 2026-12-25). There the voltage record from 4 µs opens by 55 µV with the vp driver of the core notes' entry 18, and by 52 µV in a scratch run of the same deck with no pause, so the pauses do not cause it: the full-scale output still moves by that much over the record. The candidates therefore go on to 5.5 µs.
 
-The current record does depend on its window, by more than the settling explains. At ff, 1.32 V, -40 C the same run's current record from 2 µs and from 4 µs gave 70.6° at 3.07 MHz and 72.0° at 2.16 MHz, against 72.1° at 2.12 MHz and 76.4° at 2.17 MHz (zero and full-scale loop, with the voltage record from 2 µs in both; scratch run of the testbench, 2026-12-24). The amplifier-side current at the low bins is a few nA, while bins that carry no tone read a median of 0.8 to 1.0 nA and up to 4.5 nA in both records, so near the crossover the current ratio Ti is read against a floor of about its own size. The floor is most likely the 2.4 GHz gate current of the amplifier (some µA) resampled on the 0.2 ns grid, about 2.4 samples a carrier period, whose error moves with the simulator's time steps. The zero loop's gain also lies within 0.6 dB of unity from 2.25 to 3 MHz there, so a small change of Ti moves the crossover far. The records from 4 µs carry the same floor, so neither window is the better one; the loop figures carry an uncertainty of a few degrees at that crossing. The closest row, the zero loop at ff_hot, read 63.4° against the 55° limit with both records from 2 µs (62.5° with both from 4 µs in the CI run of da65f77). The finding is open in the design review (R4-7).
+The current record does depend on its window, by more than the settling explains. At ff, 1.32 V, -40 C the same run's current record from 2 µs and from 4 µs gave 70.6° at 3.07 MHz and 72.0° at 2.16 MHz, against 72.1° at 2.12 MHz and 76.4° at 2.17 MHz (zero and full-scale loop, with the voltage record from 2 µs in both; scratch run of the testbench, 2026-12-24). The amplifier-side current at the low bins is a few nA, while bins that carry no tone read a median of 0.8 to 1.0 nA and up to 4.5 nA in both records, so near the crossover the current ratio Ti is read against a floor of about its own size. The floor is most likely the 2.4 GHz gate current of the amplifier (some µA) resampled on the 0.2 ns grid, about 2.4 samples a carrier period, whose error moves with the simulator's time steps. The zero loop's gain also lies within 0.6 dB of unity from 2.25 to 3 MHz there, so a small change of Ti moves the crossover far. The records from 4 µs carry the same floor, so neither window is the better one. The uncertainty is larger than a few degrees: the vg driver's power-down pair (core notes, entry 19), which leaves the loops as they were, moved the readings at that crossing from 77.0° and 78.8° to 68.7° and 66.3° with the records from 1.5 µs, and from 79.5° and 80.6° to 69.1° and 74.6° with both records from 3 µs, while the voltage ratio Tv of the two runs agreed within 0.03 dB and 0.05° at every tone and Ti differed by up to 22 dB at the lowest tones (scratch copies of the testbench, 2026-12-26). The closest row, the zero loop at ff_hot, read 63.4° against the 55° limit with both records from 2 µs (62.5° with both from 4 µs in the CI run of da65f77). The finding is open in the design review (R4-7).
 
 ngspice logs each pause as a failed analysis: "doAnalyses: pause requested", or at the first pause of a transistor run "doAnalyses: Too many iterations without convergence", which is the code of the time step it was retrying when the condition was met. The run resumes from that point. The sweep, which pauses the same way, read the same figures as before within 0.02 mV and 0.01 point at tt, ss_cold, ff_hot, both 1.08 V, 125 C crossings and the 20 mismatch samples (`signoff sim signoff/moudet.toml sweep --corner tt` and `--corner ss_cold,ff_hot --samples 0`, 2026-12-24, against the CI run of da65f77 in the README).
 
@@ -140,6 +140,10 @@ At ss_cold with 6.9 pF the full-scale output settled with a time constant of 1.5
 
 ### 6.9 First step of the transient stopped
 
-With the second vg driver of the core notes' entry 19 (not landed), which held `vg` at vdd in power-down, the loops testbench at ss_cold ran into signoff's 60-minute time-out in two runs (`signoff sim`, and the fresh-clone CI run of commit f81bcc1, which was stopped there, 2026-12-26). Its current-injection transient had stopped at the first step ("time step too small" at 2 ps), and at ff, 1.08 V, -40 C the voltage-injection transient did the same. The disabled operating point put the detectors' gates at vdd with no drain current, and with their rf-mode device model replaced by the plain one the first step passed (scratch 40 ns runs of the deck). Whether it passed otherwise depended on sizes that have nothing to do with it: two of eight sizes of the vg driver's pre-charge switch passed, as did a first step of 0.1 or 0.25 ns in place of 0.2 ns. Setting each injection tone's DC value to its value at t = 0 did not help. The third attempt of that entry, which holds `vg` at vss in power-down, passed the first 40 ns of both runs at tt, ss_cold, ff_hot and six crossings. Neither driver is landed.
+With the second vg driver of the core notes' entry 19 (not landed), which held `vg` at vdd in power-down, the loops testbench at ss_cold ran into signoff's 60-minute time-out in two runs (`signoff sim`, and the fresh-clone CI run of commit f81bcc1, which was stopped there, 2026-12-26). Its current-injection transient had stopped at the first step ("time step too small" at 2 ps), and at ff, 1.08 V, -40 C the voltage-injection transient did the same. The disabled operating point put the detectors' gates at vdd with no drain current, and with their rf-mode device model replaced by the plain one the first step passed (scratch 40 ns runs of the deck). Whether it passed otherwise depended on sizes that have nothing to do with it: two of eight sizes of the vg driver's pre-charge switch passed, as did a first step of 0.1 or 0.25 ns in place of 0.2 ns. Setting each injection tone's DC value to its value at t = 0 did not help. The third attempt of that entry, which holds `vg` at vss in power-down, passed the first 40 ns of both runs at tt, ss_cold, ff_hot and six crossings. Neither driver was landed. The landed vg driver of that entry's fourth attempt also holds `vg` near vss in power-down.
 
 The time-out itself came from the candidate loop: with no data, `settled` was never defined, the test on it failed on every pass, and the loop went on resuming an empty run. `settled` is now set to 0 before it is computed, so such a run fails after the last candidate, in seconds.
+
+### 6.10 Cold-high record with no figure
+
+The fresh-clone CI run of commit 43d80fa (2026-12-26), whose vg driver had a pre-charge switch with a long PMOS, failed: at ff, 1.32 V, -40 C the full-scale loop gain of the combined records read 117.9° at the lowest tone, so the post script gave no figure for either cold-high loop row. The third vg driver of the core notes' entry 19 had failed the same way (126.8°). Cause: the current record's floor (section 1.2), not the loops. The same crossing with only the vg driver's power-down pair added, against the driver of before, kept the voltage ratio Tv within 0.03 dB and 0.05° at every tone while Ti moved by up to 22 dB at the lowest tones. Fix: none in the testbench yet (design review R4-7); commit 8fea878 put back the switch of commit 1e4af08, whose CI run gave the crossing 71.7° and 72.5°.
