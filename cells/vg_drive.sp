@@ -49,8 +49,7 @@ XMpa park   nbias  park_s vss sg13_lv_nmos w=4u   l=1u      $ one bias unit
 XMpb park_s hold_b vss    vss sg13_lv_nmos w=1u   l=0.13u   $ switch
 
 * hold level of the line
-* The diode also holds vg low in power-down, where the line would
-* otherwise float up to the rail and take the whole hold to pull down.
+* In power-down the diode, still switched in, discharges the line.
 XMl  vg      vg   diode_s vss sg13_lv_nmos w=2u l=2u        $ VGS 0.56 to 0.60 V at 20 uA over corners, close to the detectors' need
 XMls diode_s park vss     vss sg13_lv_nmos w=4u l=0.13u     $ switch, a few mV at 20 uA
 
