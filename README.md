@@ -32,7 +32,7 @@ The datasheet (`doc/datasheet.md`) gives the ports, operating conditions, electr
 
 ## 1 Results
 
-The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit 1e4af08, started on 2026-12-26 at 17:28 with an empty HOME on this machine's 8 cores. Its cells are those of this release but for comments in `cells/vg_drive.sp`. Scratch `signoff sim` runs of the wake, sweep and loops testbenches ran beside it on the same cores, up to a load of about 20, so its wall time says little. It ended with exit code 0 after 50 min 56 s, and `time` counted 260.6 CPU-minutes of user time and 2.2 of system time (section 1.4). The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` and `signoff/moudet.toml` ended in SIGNOFF PASS: every row of the specification is met at every corner, the model agrees with the transistors, the controller's three flow rows are met, and all four planted faults were caught. `signoff/operating_point.toml` ended in SIGNOFF OPEN on the project's own crest and load margins, which stand on `signoff/pending` with their figures and reasons, as do the late-tone behaviour of `ready` and the zero loop's gain margin (design review R3-8 and R3-9), the stretch readback goal at ff_hot, the full-scale anchor's mismatch margin and the CPU budget. The fresh-clone run of the next commit, 43d80fa, which gave the vg driver's pre-charge switch a long PMOS, failed: the loops testbench at ff, 1.32 V, -40 C gave no figure, and 8fea878 put the switch of 1e4af08 back (core notes, entry 19).
+The figures below come from the fresh-clone run of `.ci/run` (`make test`) on commit 1e4af08, started on 2026-12-26 at 17:28 with an empty HOME on this machine's 8 cores. Its cells are those of this release but for comments in `cells/vg_drive.sp`. Scratch `signoff sim` runs of the wake, sweep and loops testbenches ran beside it on the same cores, up to a load of about 20, so its wall time says little. It ended with exit code 0 after 50 min 56 s, and `time` counted 260.6 CPU-minutes of user time and 2.2 of system time (section 1.4). The macro's rows are judged with det_array drawn and extracted, and every other block on the schematic. `signoff/det_array.toml` and `signoff/moudet.toml` ended in SIGNOFF PASS: every row of the specification is met at every corner, the model agrees with the transistors, the controller's three flow rows are met, and all four planted faults were caught. `signoff/operating_point.toml` ended in SIGNOFF OPEN on the project's own crest and load margins, which stand on `signoff/pending` with their figures and reasons, as do the late-tone behaviour of `ready` and the zero loop's gain margin (design review R3-8 and R3-9), the stretch readback goal at ff_hot, the full-scale anchor's mismatch margin and the CPU budget. A fresh-clone run of commit 8fea878, whose netlists are those of 1e4af08, started at 19:55 with no other simulation running and ended with exit code 0 after 51 min 16 s, with 272.8 CPU-minutes of user time; its `values.csv` of `signoff/moudet.toml` and `signoff/operating_point.toml` equals that of 1e4af08 line for line. The fresh-clone run of commit 43d80fa, which gave the vg driver's pre-charge switch a long PMOS, failed: the loops testbench at ff, 1.32 V, -40 C gave no figure, and 8fea878 put the switch of 1e4af08 back (core notes, entry 19).
 
 ### 1.1 The macro
 
