@@ -73,7 +73,7 @@ The table gives the binding rows and the main rows of the project's own.
 | lock threshold and release | 40 to 180 mV, at least 20 mV | 76.5 to 162.2, 62.4 mV | | met |
 | controller through d_cosim: outputs toggled, hold release | 0 missing, at most 600 ns | 0, 513 ns | | met |
 
-The zero loop at ff_hot read 73.0 deg in this run but 60.9 deg in the CI runs of e7ab32d and 43d80fa, whose loops are the same: the current record's floor moves loop figures at ff by up to 12 deg under netlist changes that leave the loops as they are (loops notes, section 1.2, design review R4-7), so that row is not known to within the 5.9 deg by which its lowest reading clears the limit. The core notes' entry 18 compares the vp drivers there.
+The zero loop at ff_hot read 73.0 deg in this run but 60.9 deg in the CI runs of e7ab32d and 43d80fa, whose loops differ from it only by the junctions and overlaps of switches that are off: the current record's floor moves loop figures at ff by up to 12 deg under netlist changes that leave the loops as they are (loops notes, section 1.2, design review R4-7), so that row is not known to within the 5.9 deg by which its lowest reading clears the limit. The core notes' entry 18 compares the vp drivers there.
 
 The Verilog-A model's worth is its speed. In the same run the model bench simulated the model and the calibrated core (loops closed, det_array as drawn) on the same amplitudes, 0 to 0.4 Vp: the model took 1.19, 1.41 and 1.50 CPU-seconds and the transistors 181.2, 226.1 and 177.5 at tt, ss_cold and ff_hot, a ratio of 118 to 160 (143 over the three corners together), while the outputs agreed within 0.85, 0.64 and 4.65 mV. The model notes give its equations and fit, and `doc/linearity.md` and `doc/temperature.md` its records from 0 to 0.5 Vp and from -40 to 125 C.
 
@@ -129,7 +129,7 @@ The drawn array is shown below (`make layout`). The main detector and the full-s
 
 ### 1.4 CPU time
 
-The clone's run of commit 1e4af08 (section 1) took 50 min 56 s, and `time` counted 262.8 CPU-minutes (260.6 user, 2.2 system), over the 200 CPU-minute budget by 63, with the wake testbench new in it. Scratch simulations shared its 8 cores up to a load of about 20, which slows each process on a core it shares, so that count and the column of that run below, which brackets each run by wall time, run high by an amount not measured. The two runs of 2026-12-25 follow.
+The clone's run of commit 1e4af08 (section 1) took 50 min 56 s, and `time` counted 262.8 CPU-minutes (260.6 user, 2.2 system), over the 200 CPU-minute budget by 63, with the wake testbench new in it. Scratch simulations shared its 8 cores up to a load of about 20. The run of 8fea878 (section 1), with the same netlists and no other simulation, counted 272.8 user CPU-minutes, so the sharing did not raise the `time` count measurably; the column of 1e4af08 below brackets each run by wall time and runs high where the cores were shared. The two runs of 2026-12-25 follow.
 
 The clone's run of commit e7ab32d took 50 min 48 s on 8 cores, and `time` counted 256.5 CPU-minutes (254.6 user, 1.9 system) for the whole of `.ci/run`, over the 200 CPU-minute budget by 55. The check is on `signoff/pending` as `ci_cpu_budget`. The same machine ran a fresh clone of commit b4f80fc straight after, with the vp driver of before and the same benches but for the start-up ramp and the loops' later candidates: it counted 270.9 CPU-minutes (269.0 user, 1.9 system) in 55 min 25 s, against 187.0 (185.5 user) in that commit's own run of 2026-12-24. So this machine ran about 1.45 times slower on 2026-12-25 than on 2026-12-24, and the change did not add to the count. On a 2-core machine at today's speed the run would take about 130 minutes, over the two hours; that is an estimate, not a run. The project's CI passed commit c440852, which has the same benches but the old vp driver, in 4474 s.
 
